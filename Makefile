@@ -2,7 +2,7 @@ CELLS := gm_cell bias_gen tune_gen tune_dac cal_ladder integrator comparator
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/%.spice)
 
-.PHONY: all netlists clean
+.PHONY: all netlists calibrate test clean
 
 all: netlists
 
@@ -14,6 +14,29 @@ build/%.spice: xschem/%.sch
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/xschem $<
 	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' build/xschem/$*.spice > $@
+
+# The calibration at typical, with its figures
+calibrate: all
+	signoff sim signoff/powtune.toml calibrate --corner tt
+
+# Measurement tests, then the whole sign-off of every configuration
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+test: all
+	python3 -m pytest -q
+	status=0; for config in $(CONFIGS); do signoff run $$config -j $$(nproc) || status=1; done; \
+	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
+
+# Search logic as a Verilator library for d_cosim. vlnggen names its output after a
+# source ending in .v, and ours end in .sv, so it writes a bare .so that is renamed here.
+COSIM_SOURCES := rtl/sar_cal.sv rtl/sar_cal_cosim.sv
+
+cosim: build/sar_cal_cosim.so
+
+build/sar_cal_cosim.so: $(COSIM_SOURCES)
+	rm -rf build/cosim
+	mkdir -p build/cosim
+	cd build/cosim && ngspice vlnggen -- --top-module sar_cal_cosim $(abspath $(COSIM_SOURCES))
+	mv build/cosim/.so $@
 
 clean:
 	rm -rf build

@@ -1,0 +1,84 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reviewers who worked concrete cases through it by hand. A second reading of the plan added three cases (R-1 to R-3). The table keeps each finding with its failing case, its severity, what was done about it and what covers it now. "Pending" means the part that covers it is not built yet, and the item stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - A successive-approximation search keeps the largest code below the target, so quantisation is one-sided and the slow corner summed to -5.5%.
+     - Major
+     - The target ratio is set half a worst step high (3.624), so the error is centred at ±1.25%.
+     - Rows cutoff and cutoff_mismatch. The logic bench with targets next to a code boundary and the model's worst step per corner are pending.
+   * - DR-2
+     - Single short soft switches give 1.7 to 3% sigma of gm between the replica and the filter cells.
+     - Blocker
+     - Each soft switch and the tune diode is a series stack of short devices. We use four in series, not ten, to keep the whole-IP transient within its CPU time; the stacks of one cell share a common centroid once drawn.
+     - Row cutoff_mismatch (20 samples at slow). The block mismatch run of the seven cells is pending.
+   * - DR-3
+     - d_cosim gives code 0 at any operating point, so a second deck driven through the override would run .ac and .noise at code 0.
+     - Major
+     - The second deck drives the same kit buffers from DC sources, and the calibrate bench fails when the decks disagree on vtune by more than a quarter LSB.
+     - The calibrate bench at every corner and sample (figure vtune_error_lsb).
+   * - DR-4
+     - A four-input StrongARM comparing two 300 mV differential signals turns common-mode differences into about 1.4% of gm.
+     - Major
+     - C_int is preloaded to -V_th and integrates towards zero, so a two-input comparator decides a sign near vcm.
+     - The comparator bench (offset per sample, 20 samples at slow) and row cutoff_mismatch.
+   * - DR-5
+     - Flipping C_int counts the replica-output parasitic twice, 4.8% high at tt.
+     - Major
+     - C_int is sized for C + 2P, and the comparator is connected only after the hold switch opens.
+     - Row cutoff_tt.
+   * - DR-6
+     - The flip cancels offsets only for a 50% clock, and a 45/55 clock moved fc by about 2.5%.
+     - Major
+     - V_r doubled to 150 mV, long sinks, duty cycle specified at 45 to 55% and budgeted at ±0.5%.
+     - A crossing run at 45% and 55% duty with 20 samples at slow, recorded outside CI (pending).
+   * - DR-7
+     - Preloading C_int while the replica still sees ±V_r/2 leaves gm·V_r·R_on on it.
+     - Major
+     - The replica's inputs sit at vcm during the preload.
+     - The calibrate bench prints the worst preload residue (preload_residue_pct).
+   * - DR-8
+     - 1/f noise of the folded-cascode sinks at L = 1 um gave about 330 uVrms.
+     - Major
+     - The sinks and every current source in the signal path are 2 to 4 um long.
+     - Row noise at every corner.
+   * - DR-9
+     - G_in, G_rs and G_12 all sense N1, so one cell's margin overstates the filter's.
+     - Major
+     - The cmfb bench opens every cell's sense lines on a node together with one common-mode probe, node by node.
+     - Row cmfb_stability at every corner.
+   * - DR-10
+     - A cascode standing on a triode CMFB device gives 0.5 to 1 MΩ a side and moves fc by +1.8% at fast.
+     - Major
+     - A saturated long top source sits between the triode pair and the cascode.
+     - The gm_cell bench prints the output resistance; row cutoff at fast.
+   * - DR-11
+     - The tune range's ends lie at passive and temperature combinations that no locked corner holds.
+     - Minor
+     - The crossing runs include both combinations.
+     - The recorded crossing runs (pending).
+   * - R-1
+     - At power-up the first bits can be decided before vbn has charged its sink gates, and a wrong MSB stays, while every bench started from a settled operating point.
+     - Major
+     - The search waits WAIT cycles after reset before the first bit, bias_gen drives vbn hard enough to settle within that wait, and the calibrate transient starts with vdd, ibias and vref ramping up from zero. Supplies, vref and ibias must be valid when rst_n is released.
+     - The calibrate bench at every corner and sample starts from the ramp.
+   * - R-2
+     - No bench puts the extracted transconductor back into the filter, so every row can pass on schematics while layout excess phase lowers fc.
+     - Major
+     - The drawn gm_cell gets a configuration of kind analog, and calibrate and cmfb then simulate it in all seven places.
+     - Pending (the drawn gm_cell).
+   * - R-3
+     - The cmfb bench sees the replica only in the preload state, where the ladder taps hold its outputs and its loop has no unity-gain crossing.
+     - Major
+     - The cmfb bench drives the integrator's controls from DC sources and measures the replica in both halves of the window and in hold, and a loop with no crossing fails.
+     - Row cmfb_stability (see signoff/pending for the replica loops).

@@ -1,0 +1,1 @@
+"""Powtune's measurements and bench scripts."""

@@ -1,0 +1,124 @@
+"""Cutoff, THD and integrated noise from ngspice results."""
+
+import math
+from pathlib import Path
+
+import numpy as np
+from scipy.integrate import trapezoid
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def read_table(path, columns):
+    """Numbers written by ngspice's wrdata, as an array of shape (rows, columns)."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        if len(words) != columns:
+            raise MeasureError(f"{path}:{number}: expected {columns} columns, found {len(words)}")
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number in '{line.strip()}'") from None
+        if not all(map(math.isfinite, values)):
+            raise MeasureError(f"{path}:{number}: value is not finite")
+        rows.append(values)
+    if not rows:
+        raise MeasureError(f"{path}: no data")
+    return np.array(rows)
+
+
+def _increasing(x, what):
+    x = np.asarray(x, dtype=float)
+    if x.ndim != 1 or len(x) < 2:
+        raise MeasureError(f"{what} needs at least two points")
+    if not np.all(np.isfinite(x)) or np.any(np.diff(x) <= 0):
+        raise MeasureError(f"{what} must be finite and strictly increasing")
+    return x
+
+
+def cutoff_hz(freq, gain):
+    """The -3 dB frequency of a low-pass response, against its gain at the lowest frequency.
+
+    gain may be complex or a magnitude. The first falling crossing is interpolated in log
+    frequency and dB. A response that never falls 3 dB, or rises first, is an error.
+    """
+    freq = _increasing(freq, "frequency")
+    magnitude = np.abs(np.asarray(gain))
+    if magnitude.shape != freq.shape or not np.all(np.isfinite(magnitude)):
+        raise MeasureError("gain must be finite and match the frequencies")
+    if magnitude[0] <= 0:
+        raise MeasureError("gain at the lowest frequency is zero")
+    level = 20 * np.log10(np.maximum(magnitude, 1e-300) / magnitude[0])
+    if np.max(level) > 3:
+        raise MeasureError(f"gain rises {np.max(level):.1f} dB above its low-frequency value, so this is no low-pass response")
+    below = np.nonzero(level <= -3.0103)[0]
+    if len(below) == 0:
+        raise MeasureError("the gain never falls 3 dB")
+    k = below[0]
+    if k == 0:
+        raise MeasureError("the gain is already 3 dB down at the first point")
+    x0, x1 = np.log10(freq[k - 1]), np.log10(freq[k])
+    y0, y1 = level[k - 1], level[k]
+    return 10 ** (x0 + (-3.0103 - y0) * (x1 - x0) / (y1 - y0))
+
+
+def thd_db(time, signal, f0, periods, harmonics=9, points_per_period=512):
+    """THD of the last whole `periods` periods of f0 in a transient record, in dB.
+
+    The record is resampled onto a uniform grid (ngspice steps are not uniform), so the
+    window holds an exact number of periods and no leakage window is needed.
+    """
+    time = _increasing(time, "time")
+    signal = np.asarray(signal, dtype=float)
+    if signal.shape != time.shape or not np.all(np.isfinite(signal)):
+        raise MeasureError("signal must be finite and match the time points")
+    if f0 <= 0 or periods < 1 or int(periods) != periods:
+        raise MeasureError("f0 must be positive and periods a whole number")
+    length = periods / f0
+    if time[-1] - time[0] < length * (1 - 1e-9):
+        raise MeasureError(f"the record is {time[-1] - time[0]:.3g} s long, shorter than {periods} periods")
+    count = int(periods * points_per_period)
+    if (harmonics + 1) * periods >= count // 2:
+        raise MeasureError("too few points per period for the harmonics asked")
+    grid = time[-1] - length + np.arange(count) * (length / count)
+    samples = np.interp(grid, time, signal)
+    spectrum = np.abs(np.fft.rfft(samples - samples.mean()))
+    fundamental = spectrum[periods]
+    if fundamental <= 0:
+        raise MeasureError("no fundamental in the record")
+    distortion = sum(spectrum[k * periods] ** 2 for k in range(2, harmonics + 1))
+    return 10 * math.log10(max(distortion, 1e-300) / fundamental ** 2)
+
+
+def integrated_noise(freq, density, f_low, f_high):
+    """RMS noise from f_low to f_high of a spectral density in V/sqrt(Hz), by the trapezoid rule."""
+    freq = _increasing(freq, "frequency")
+    density = np.asarray(density, dtype=float)
+    if density.shape != freq.shape or not np.all(np.isfinite(density)) or np.any(density < 0):
+        raise MeasureError("density must be finite, non-negative and match the frequencies")
+    if not 0 < f_low < f_high:
+        raise MeasureError("the band must have 0 < f_low < f_high")
+    if f_low < freq[0] * (1 - 1e-9) or f_high > freq[-1] * (1 + 1e-9):
+        raise MeasureError(f"the spectrum covers {freq[0]:.3g} to {freq[-1]:.3g} Hz, not the band {f_low:.3g} to {f_high:.3g} Hz")
+    inside = (freq > f_low) & (freq < f_high)
+    power = density ** 2
+    edges = np.interp([f_low, f_high], freq, power)
+    band_freq = np.concatenate([[f_low], freq[inside], [f_high]])
+    band_power = np.concatenate([[edges[0]], power[inside], [edges[1]]])
+    return math.sqrt(float(trapezoid(band_power, band_freq)))
+
+
+def worst(values):
+    """The value of largest magnitude, sign kept."""
+    values = [float(value) for value in values]
+    if not values or not all(map(math.isfinite, values)):
+        raise MeasureError("worst needs finite values")
+    return max(values, key=abs)

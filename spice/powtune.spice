@@ -1,0 +1,46 @@
+* Powtune analog IP: filter, calibration core, tune and bias, and the logic boundary
+
+.subckt powtune inp inn outp outn vref ibias vtune
++ code0 code1 code2 code3 code4 code5 run drive flip hold latch cmp
++ vdd vss
+
+* Bias and references
+xbias ibias vcm ibdac vbp vbpc vbn vbnc vdd vss bias_gen
+xladder vref vcm vrp vrn vthp vthn vss cal_ladder
+
+* Tune
+xdac ibdac d0 d1 d2 d3 d4 d5 d0_b d1_b d2_b d3_b d4_b d5_b itune vdd vss tune_dac
+xtune itune vtn vtp vtune vdd vss tune_gen
+
+* Signal path
+xfilter inp inn n1p n1n n2p n2n outp outn n1p n1n n2p n2n outp outn
++ vbp vbpc vbn vbnc vtn vtp vdd vss filter
+
+* Calibration
+xcal vcm vrp vrn vthp vthn gop gon gop gon
++ run_a run_b drive_a drive_b flip_a flip_b hold_a hold_b latch_a latch_b q
++ vbp vbpc vbn vbnc vtn vtp vdd vss cal
+
+* Logic boundary
+xio code0 code1 code2 code3 code4 code5 run drive flip hold latch cmp
++ d0 d1 d2 d3 d4 d5 d0_b d1_b d2_b d3_b d4_b d5_b
++ run_a run_b drive_a drive_b flip_a flip_b hold_a hold_b latch_a latch_b q
++ vdd vss logic_io
+
+* Wire loads: the bias and tune lines run past all seven cells
+cw_vbp vbp vss 60f
+cw_vbpc vbpc vss 60f
+cw_vbn vbn vss 60f
+cw_vbnc vbnc vss 60f
+cw_vtn vtn vss 60f
+cw_vtp vtp vss 60f
+cw_vcm vcm vss 20f
+cw_vrp vrp vss 20f
+cw_vrn vrn vss 20f
+cw_vthp vthp vss 20f
+cw_vthn vthn vss 20f
+cw_ibdac ibdac vss 10f
+cw_itune itune vss 10f
+cw_gop gop vss 10f
+cw_gon gon vss 10f
+.ends powtune
