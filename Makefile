@@ -2,11 +2,16 @@ CELLS := gm_cell bias_gen tune_gen tune_dac cal_ladder integrator comparator
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/%.spice)
 
-.PHONY: all netlists calibrate test clean
+.PHONY: all netlists calibrate test cosim clean
+.PRECIOUS: xschem/%.sch
 
-all: netlists
+all: netlists cosim
 
 netlists: $(NETLISTS)
+
+# Leaf schematics are generated from their device lists
+xschem/%.sch: xschem/src/%.cell tools/schgen.py
+	python3 tools/schgen.py $< $@
 
 # xschem comments out the top cell's .subckt and ends the file with .end, which
 # would stop any deck that includes it, so both are mended here.
@@ -17,7 +22,7 @@ build/%.spice: xschem/%.sch
 
 # The calibration at typical, with its figures
 calibrate: all
-	signoff sim signoff/powtune.toml calibrate --corner tt
+	signoff sim signoff/powtune.toml calibrate --corner tt --samples 0
 
 # Measurement tests, then the whole sign-off of every configuration
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

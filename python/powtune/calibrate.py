@@ -23,12 +23,12 @@ COSIM = ROOT / "build/sar_cal_cosim.so"
 
 PERIOD = 250e-9
 RAMP = 1e-6
-RELEASE = 2e-6
+RELEASE = 2.125e-6
 SIGNAL_HZ = 200e3
 THD_PERIODS = 2
-STOP = 22e-6
+STOP = 23e-6
 START_CODE = 32
-PLATES = ("xip.xcal.xintegrator.top", "xip.xcal.xintegrator.bottom")
+PLATES = ("xip.xcal.xintegrator.top", "xip.xcal.xintegrator.bot")
 
 PORTS = "inp inn outp outn vref ibias vtune code0 code1 code2 code3 code4 code5 run drive flip hold latch cmp vdd 0"
 CONTROLS = ["code0", "code1", "code2", "code3", "code4", "code5", "run", "drive", "flip", "hold", "latch"]
@@ -101,12 +101,12 @@ afrom_logic [d_code0 d_code1 d_code2 d_code3 d_code4 d_code5 d_done d_run d_driv
 .model sar_cal d_cosim(simulation="{COSIM}" delay=10p)
 
 .control
-save v(outp) v(outn) v(done) v(run) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(vtune) v(vthp) v(vthn) v(vdd_source) i(vsupply) v({PLATES[0]}) v({PLATES[1]})
+save v(outp) v(outn) v(done) v(run) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(vtune) v(xip.vthp) v(xip.vthn) v(vdd_source) i(vsupply) v({PLATES[0]}) v({PLATES[1]})
 tran 0.5n {STOP} 0 5n
 wrdata {folder}/output.txt v(outp)-v(outn)
 wrdata {folder}/supply.txt v(vdd_source)*(-i(vsupply))
 wrdata {folder}/logic.txt v(done) v(run) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(vtune)
-wrdata {folder}/plates.txt v({PLATES[0]})-v({PLATES[1]}) v(vthp)-v(vthn)
+wrdata {folder}/plates.txt v({PLATES[0]})-v({PLATES[1]}) v(xip.vthp)-v(xip.vthn)
 quit
 .endc
 .end
@@ -139,7 +139,7 @@ let vtune_found = v(vtune)
 echo "vtune_found_op $&vtune_found"
 ac dec 50 10k 100meg
 wrdata {folder}/ac_found.txt mag(v(outp)-v(outn))
-noise v(outp,outn) vinp dec 50 1k 4meg
+noise v(outp,outn) vinp dec 50 1k 5meg
 setplot noise1
 wrdata {folder}/noise.txt onoise_spectrum
 setplot op1

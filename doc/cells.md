@@ -7,7 +7,7 @@ Powtune is built from seven leaf cells drawn in xschem (xschem/CELL.sch, netlist
 - Supplies are `vdd` and `vss` on every cell that uses them. vdd is 1.62 to 1.98 V.
 - Port order is the order in the tables below, and xschem keeps it by the order of the pin symbols.
 - Every transistor has ad, as, pd and ps (the kit symbols' defaults do this).
-- Every internal net of a leaf cell carries an estimated wire load, a capacitor to vss named `Cw_<net>`, sized from the routing length we expect (about 0.1 fF/um, 1 fF minimum). The nets between cells get theirs in the hand-written levels.
+- Every internal net of a leaf cell carries an estimated wire load, a capacitor to vss named `CW<n>`, sized from the routing length we expect (about 0.1 fF/um, 1 fF minimum). The nets between cells get theirs in the hand-written levels.
 - No `m=` on a subcircuit of our own, and none on devices whose mismatch matters: repeat the instance.
 - Control lines from the search logic are full-swing sky130_fd_sc_hd levels and arrive in both polarities where a cell needs them (`name` and `name_b`).
 
@@ -21,6 +21,7 @@ Positive transconductance: with inp above inn, differential current flows out of
 | outp, outn | Signal output, common mode vcm |
 | cmp, cmn | CMFB triode gates, tied to outp and outn at the level above |
 | vbp | Gate of the tail and injection sources (PMOS, source at vdd) |
+| vbpt | Gate of the two top sources, whose sources sit on the CMFB node below vdd |
 | vbpc | PMOS cascode gate |
 | vbn | NMOS sink gate |
 | vbnc | NMOS cascode gate |
@@ -30,12 +31,14 @@ Positive transconductance: with inp above inn, differential current flows out of
 
 ## bias_gen
 
+The top sources of a gm_cell hang from the CMFB triode pair, so they see less gate drive than a source at vdd. bias_gen therefore gives them their own gate, vbpt, from a replica of the triode (gate at vcm) and a top source. A second replica adds a top source and the pair current of one cell side at half scale and makes vbn from their sum, so the sinks carry exactly what the cell needs for its outputs to sit at vcm.
+
 | Port | Function |
 |---|---|
 | ibias | 10 uA flowing into the pin from the chip's reference |
 | vcm | Common-mode reference from cal_ladder (gate load only) |
 | ibdac | 10 uA sourced out of the pin into tune_dac's reference |
-| vbp, vbpc, vbn, vbnc | Bias lines of the seven gm_cells |
+| vbp, vbpt, vbpc, vbn, vbnc | Bias lines of the seven gm_cells |
 | vdd, vss | Supply |
 
 ## tune_dac
