@@ -101,11 +101,12 @@ afrom_logic [d_code0 d_code1 d_code2 d_code3 d_code4 d_code5 d_done d_run d_driv
 .model sar_cal d_cosim(simulation="{COSIM}" delay=10p)
 
 .control
-save v(outp) v(outn) v(done) v(run) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(vtune) v(xip.vthp) v(xip.vthn) v(vdd_source) i(vsupply) v({PLATES[0]}) v({PLATES[1]})
+save v(outp) v(outn) v(done) v(run) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(vtune) v(xip.vthp) v(xip.vthn) v(vdd_source) i(vsupply) v(xip.vbn) v(xip.vbpt) v({PLATES[0]}) v({PLATES[1]})
 tran 0.5n {STOP} 0 5n
 wrdata {folder}/output.txt v(outp)-v(outn)
 wrdata {folder}/supply.txt v(vdd_source)*(-i(vsupply))
 wrdata {folder}/logic.txt v(done) v(run) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(vtune)
+wrdata {folder}/bias.txt v(xip.vbn) v(xip.vbpt)
 wrdata {folder}/plates.txt v({PLATES[0]})-v({PLATES[1]}) v(xip.vthp)-v(xip.vthn)
 quit
 .endc
@@ -213,6 +214,12 @@ def main():
         figures["preload_residue_pct"] = worst(residues)
     else:
         failed.append("no integration window was seen")
+
+    # Bias at the first window against its final value, since a wrong first bit stays
+    bias = read_table(folder / "bias.txt", 4)
+    if windows:
+        first = [np.interp(windows[0], bias[:, 0], bias[:, column]) for column in (1, 3)]
+        figures["bias_settle_mv"] = 1e3 * worst([first[0] - bias[-1, 1], first[1] - bias[-1, 3]])
 
     output = read_table(folder / "output.txt", 2)
     figures["thd_db"] = thd_db(output[:, 0], output[:, 1], SIGNAL_HZ, THD_PERIODS)
