@@ -34,3 +34,15 @@ Through inv_2 the complement of a phase led its true line by up to 230 ps at slo
 
 ## Reset released on a clock edge
 The calibrate bench first released rst_n exactly on a rising clock edge, so the synchroniser could take it one cycle early or late. Release is now a quarter period later (2.125 us).
+
+## Common-mode loops near oscillation at slow
+With 80 um, 1 um long top sources and 0.3 um triode devices, the cmfb bench gave 17 degrees of phase margin on node N2 and 20 degrees for the replica in hold at slow, with crossovers near 100 MHz. At slow the triode pair runs near its threshold, so the loop gain is highest there, and the large top sources put a pole at the CMFB node. The top sources are now 40 um by 0.5 um, the triode devices 0.15 um long, and each output carries 0.3 pF of MIM to vss. The worst margin is now 83 degrees at slow and about 92 degrees at tt and fast.
+
+## Triode devices saturated at slow
+At 0.3 um the CMFB triode devices saturated at slow (0.36 V across them), the replica's vbpt line fell to 24 mV and the top sources were left in triode, so the output resistance dropped to 0.96 MOhm. At 0.15 um they have a lower threshold and stay in the triode region.
+
+## THD at fast limited by the folding node
+THD at the calibrated code was -38.6 dB at fast. Halving the input improved it by 20 dB, which pointed at the output cascode leaving saturation at the 0.28 V trough with the folding node at 0.21 V. Lowering the folding node alone put the 200 um sinks into triode and cost 6% of gm. The sinks are now 400 um wide at 4 um, and the cascode gate diode is wider, so the folding node sits at 0.13 to 0.16 V. A filter transient at fast, code 18, gave -47.3 dB.
+
+## Excess phase from the wider sinks
+The wider sinks add capacitance at the folding node, whose pole sets each cell's excess phase. At the same code the filter's cutoff rose by about 6%, which the replica does not see because it integrates a constant. The filter capacitors were trimmed again at the calibrated code at tt. The excess phase still varies over the corners, and the drawn cell will add its own.
