@@ -35,8 +35,8 @@ The plan was reviewed before any circuit was drawn, by reviewers who worked conc
    * - DR-5
      - Flipping C_int counts the replica-output parasitic twice, 4.8% high at tt.
      - Major
-     - C_int is sized for C + 2P, and the comparator is connected only after the hold switch opens.
-     - Row cutoff_tt.
+     - The comparator is connected only after the hold switch opens. The integrator bench showed that C_eff rises by only about 0.2 pF per pF of P, not 2, because the plates sit near -V_th/2 when they are flipped, so most of the charge lost to P comes back. C_int stays at 12.1 pF and the filter capacitors are trimmed to the code found at tt.
+     - Row cutoff_tt, and the integrator bench (ceff_pf, p_ff).
    * - DR-6
      - The flip cancels offsets only for a 50% clock, and a 45/55 clock moved fc by about 2.5%.
      - Major
@@ -55,13 +55,13 @@ The plan was reviewed before any circuit was drawn, by reviewers who worked conc
    * - DR-9
      - G_in, G_rs and G_12 all sense N1, so one cell's margin overstates the filter's.
      - Major
-     - The cmfb bench opens every cell's sense lines on a node together with one common-mode probe, node by node.
+     - The cmfb bench opens every cell's sense lines on a node together with one common-mode probe, node by node, and prints the margin of each.
      - Row cmfb_stability at every corner.
    * - DR-10
      - A cascode standing on a triode CMFB device gives 0.5 to 1 MΩ a side and moves fc by +1.8% at fast.
      - Major
-     - A saturated long top source sits between the triode pair and the cascode.
-     - The gm_cell bench prints the output resistance; row cutoff at fast.
+     - A saturated top source sits between the triode pair and the cascode. Still open: the gm_cell bench gives 1.5 to 2 MOhm a side over the corners, short of the 4 MOhm budget. The top side is far above it, and the folding node is held down by the drain conductance of the short pair devices. The loss shows in the cutoff rows, which are met at every corner.
+     - The gm_cell bench (rout_mohm at every corner) and row cutoff at fast.
    * - DR-11
      - The tune range's ends lie at passive and temperature combinations that no locked corner holds.
      - Minor
@@ -70,8 +70,8 @@ The plan was reviewed before any circuit was drawn, by reviewers who worked conc
    * - R-1
      - At power-up the first bits can be decided before vbn has charged its sink gates, and a wrong MSB stays, while every bench started from a settled operating point.
      - Major
-     - The search waits WAIT cycles after reset before the first bit, bias_gen drives vbn hard enough to settle within that wait, and the calibrate transient starts with vdd, ibias and vref ramping up from zero. Supplies, vref and ibias must be valid when rst_n is released.
-     - The calibrate bench at every corner and sample starts from the ramp.
+     - The search waits 8 cycles after the synchroniser before the first bit, and vbn is driven by a half-scale replica of a whole cell side (45 uA). The calibrate transient ramps vdd, ibias and vref up from zero over 1 us and releases rst_n at 2.125 us. vdd, vref and ibias must be valid when rst_n is released.
+     - The calibrate bench at every corner and sample starts from the ramp and prints bias_settle_mv, the error of vbn and vbpt at the first window against their final values (below 1 mV at all three corners).
    * - R-2
      - No bench puts the extracted transconductor back into the filter, so every row can pass on schematics while layout excess phase lowers fc.
      - Major
@@ -80,5 +80,5 @@ The plan was reviewed before any circuit was drawn, by reviewers who worked conc
    * - R-3
      - The cmfb bench sees the replica only in the preload state, where the ladder taps hold its outputs and its loop has no unity-gain crossing.
      - Major
-     - The cmfb bench drives the integrator's controls from DC sources and measures the replica in both halves of the window and in hold, and a loop with no crossing fails.
-     - Row cmfb_stability (see signoff/pending for the replica loops).
+     - The cmfb bench drives the integrator's controls from DC sources and measures the replica in both halves of the window and in hold. A loop with no unity-gain crossing leaves its measure empty, and the run fails. A balanced resistor holds the replica's outputs near mid-window, since an integrating state has no DC solution.
+     - Row cmfb_stability at every corner, and the planted fault replica_sense_swap, which opens the replica's loop.
