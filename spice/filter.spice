@@ -17,14 +17,14 @@ xg32 n2p n2n outp outn s3p s3n vbp vbpt vbpc vbn vbnc vtn vtp vdd vss gm_cell
 
 * Node capacitors as anti-parallel halves, less each node's cell and wire parasitics.
 * N3 also leaves room for the ADC's 0.5 pF a side.
-xc1a n1p n1n sky130_fd_pr__cap_mim_m3_1 W=12.29 L=12.29 MF=1 m=1
-xc1b n1n n1p sky130_fd_pr__cap_mim_m3_1 W=12.29 L=12.29 MF=1 m=1
-xc2a n2p n2n sky130_fd_pr__cap_mim_m3_1 W=29 L=29 MF=1 m=1
-xc2b n2n n2p sky130_fd_pr__cap_mim_m3_1 W=29 L=29 MF=1 m=1
-xc3a outp outn sky130_fd_pr__cap_mim_m3_1 W=27.72 L=27.72 MF=1 m=1
-xc3b outn outp sky130_fd_pr__cap_mim_m3_1 W=27.72 L=27.72 MF=1 m=1
-xc3c outp outn sky130_fd_pr__cap_mim_m3_1 W=27.72 L=27.72 MF=1 m=1
-xc3d outn outp sky130_fd_pr__cap_mim_m3_1 W=27.72 L=27.72 MF=1 m=1
+xc1a n1p n1n sky130_fd_pr__cap_mim_m3_1 W=12.2 L=12.2 MF=1 m=1
+xc1b n1n n1p sky130_fd_pr__cap_mim_m3_1 W=12.2 L=12.2 MF=1 m=1
+xc2a n2p n2n sky130_fd_pr__cap_mim_m3_1 W=28.78 L=28.78 MF=1 m=1
+xc2b n2n n2p sky130_fd_pr__cap_mim_m3_1 W=28.78 L=28.78 MF=1 m=1
+xc3a outp outn sky130_fd_pr__cap_mim_m3_1 W=27.51 L=27.51 MF=1 m=1
+xc3b outn outp sky130_fd_pr__cap_mim_m3_1 W=27.51 L=27.51 MF=1 m=1
+xc3c outp outn sky130_fd_pr__cap_mim_m3_1 W=27.51 L=27.51 MF=1 m=1
+xc3d outn outp sky130_fd_pr__cap_mim_m3_1 W=27.51 L=27.51 MF=1 m=1
 
 * Wire loads: node lines about 150 um, sense lines about 80 um
 cw_n1p n1p vss 15f
