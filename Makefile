@@ -2,7 +2,7 @@ CELLS := gm_cell bias_gen tune_gen tune_dac cal_ladder integrator comparator
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/%.spice)
 
-.PHONY: all netlists calibrate test cosim clean
+.PHONY: all setup netlists calibrate test cosim clean
 .PRECIOUS: xschem/%.sch
 
 all: netlists cosim
@@ -20,13 +20,17 @@ build/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/xschem $<
 	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' build/xschem/$*.spice > $@
 
+# Python packages of the benches and tests
+setup:
+	python3 -m pip install -q --disable-pip-version-check numpy scipy pytest
+
 # The calibration at typical, with its figures
-calibrate: all
+calibrate: setup all
 	signoff sim signoff/powtune.toml calibrate --corner tt --samples 0
 
 # Measurement tests, then the whole sign-off of every configuration
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-test: all
+test: setup all
 	python3 -m pytest -q
 	status=0; for config in $(CONFIGS); do signoff run $$config -j $$(nproc) || status=1; done; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status

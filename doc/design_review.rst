@@ -20,7 +20,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who worked conc
    * - DR-2
      - Single short soft switches give 1.7 to 3% sigma of gm between the replica and the filter cells.
      - Blocker
-     - Each soft switch and the tune diode is a series stack of short devices. We use four in series, not ten, to keep the whole-IP transient within its CPU time; the stacks of one cell share a common centroid once drawn.
+     - Each soft switch and the tune diode is a series stack of four short devices (60 um by 0.15 um), not ten, to keep the whole-IP transient within its CPU time. The first cut missed row cutoff_mismatch (3.59 to 4.21 MHz over 20 samples at slow). The runs showed that the per-cell copies of the tune current and the string resistors matter as much as the switch thresholds, because they set each switch's gate drive. With those enlarged, one cell's gm at code 32 has 2.7% sigma (gm_cell bench, 20 samples at slow, down from 3.5%) and the row is met at 3.78 to 4.21 MHz, with little margin at the low end.
      - Row cutoff_mismatch (20 samples at slow). The block mismatch run of the seven cells is pending.
    * - DR-3
      - d_cosim gives code 0 at any operating point, so a second deck driven through the override would run .ac and .noise at code 0.
@@ -70,8 +70,8 @@ The plan was reviewed before any circuit was drawn, by reviewers who worked conc
    * - R-1
      - At power-up the first bits can be decided before vbn has charged its sink gates, and a wrong MSB stays, while every bench started from a settled operating point.
      - Major
-     - The search waits 8 cycles after the synchroniser before the first bit, and vbn is driven by a half-scale replica of a whole cell side (45 uA). The calibrate transient ramps vdd, ibias and vref up from zero over 1 us and releases rst_n at 2.125 us. vdd, vref and ibias must be valid when rst_n is released.
-     - The calibrate bench at every corner and sample starts from the ramp and prints bias_settle_mv, the error of vbn and vbpt at the first window against their final values (below 1 mV at all three corners).
+     - The search waits 13 cycles after the synchroniser before the first bit, and vbn is driven by a half-scale replica of a whole cell side (45 uA). With 8 cycles the case held: after the sinks were widened to 400 um, vbn took about 3 us to charge at slow, and in one of 20 mismatch samples vbpt was still 48 mV from its final value when the first window opened. The calibration now ends after 39.5 cycles. The calibrate transient ramps vdd, ibias and vref up from zero over 1 us and releases rst_n at 2.125 us. vdd, vref and ibias must be valid when rst_n is released.
+     - The calibrate bench at every corner and sample starts from the ramp and prints bias_settle_mv, the error of vbn and vbpt at the first window against their final values. A goal of the configuration holds it within 5 mV.
    * - R-2
      - No bench puts the extracted transconductor back into the filter, so every row can pass on schematics while layout excess phase lowers fc.
      - Major

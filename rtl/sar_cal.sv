@@ -5,7 +5,7 @@
 // A bit is cleared when the comparator says the integrator ended above zero (gm too high),
 // so the search keeps the largest code whose gm is below the target. ovr_en bypasses it.
 module sar_cal #(
-    parameter int WAIT   = 8,
+    parameter int WAIT   = 13,
     parameter int SETTLE = 2
 ) (
     input  logic       clk,

@@ -16,9 +16,20 @@ Powtune is a third-order Bessel gm-C low-pass filter on SKY130 that tunes its ow
 
 ## Results
 
-Figures from the first cut, on the schematic (no block is drawn yet), as printed by the sign-off run of signoff/powtune.toml in CI. The slow corner is ss, 1.62 V, -20 C with high passives, the fast corner ff, 1.98 V, 85 C with low passives.
+Figures from the first cut, on the schematic (no block is drawn yet), as printed by `signoff run signoff/powtune.toml` in CI (benches calibrate and cmfb). The slow corner is ss, 1.62 V, -20 C with high passives, the fast corner ff, 1.98 V, 85 C with low passives.
 
-RESULTS_TABLE
+| Figure | Limit | tt | slow | fast | Source |
+|---|---|---|---|---|---|
+| Cutoff after calibration (MHz) | 3.8 to 4.2 | 3.993 | 3.957 | 4.103 | schematic, calibrate |
+| Cutoff in 20 mismatch samples at slow (MHz) | 3.72 to 4.28 | | 3.780 to 4.210 | | schematic, calibrate |
+| Calibrated code | | 30 | 34 | 26 | schematic, calibrate |
+| Calibration time (cycles after reset release) | at most 120 | 39.5 | 39.5 | 39.5 | schematic, calibrate |
+| THD, 0.6 Vpp differential at 200 kHz (dB) | at most -40 (stretch -48) | -49.0 | -46.6 | -45.9 | schematic, calibrate |
+| Output noise, 1 kHz to 4 MHz (uVrms) | at most 300 | 256 | 217 | 295 | schematic, calibrate (.noise estimate) |
+| Supply power while filtering (mW) | at most 4 at tt | 2.68 | | | schematic, calibrate |
+| CMFB phase margin, worst loop (deg) | at least 45 | 92.1 | 81.7 | 93.3 | schematic, cmfb |
+| Cutoff at the reset code 32, before calibration (MHz) | reported | 4.170 | 3.760 | 4.561 | schematic, calibrate |
+| Model against transistors, group delay, area | | | | | not built yet (signoff/pending) |
 
 Rows that are not met, and parts that are not built yet, are listed in signoff/pending with their reasons. THD and noise are taken at the calibrated code. The noise is an estimate from .noise with the search's phases held in their safe state, since ngspice has no periodic noise analysis.
 
@@ -50,7 +61,7 @@ The project needs `signoff`, the sign-off command that judges every row of the s
 | code[5:0], done | Output | Calibrated code and end of the calibration |
 | vtune | Output | Monitor of the tune voltage, for test only |
 
-vdd, vref and ibias must be valid before rst_n is released. The search then waits 8 clock cycles for the bias lines to settle before it decides the first bit, and ends about 35 cycles after the release.
+vdd, vref and ibias must be valid before rst_n is released. The search then waits 13 clock cycles for the bias lines to settle before it decides the first bit, and ends about 40 cycles after the release.
 
 ## Layout of the repository
 

@@ -46,3 +46,12 @@ THD at the calibrated code was -38.6 dB at fast. Halving the input improved it b
 
 ## Excess phase from the wider sinks
 The wider sinks add capacitance at the folding node, whose pole sets each cell's excess phase. At the same code the filter's cutoff rose by about 6%, which the replica does not see because it integrates a constant. The filter capacitors were trimmed again at the calibrated code at tt. The excess phase still varies over the corners, and the drawn cell will add its own.
+
+## Calibrated cutoff spread by mismatch
+In 20 mismatch samples at slow the calibrated cutoff ranged from 3.59 to 4.21 MHz, and two samples fell outside the 7% window (calibrate bench). The replica and the filter cells are different devices, and one cell's gm at code 32 had 3.5% sigma (gm_cell bench, 20 samples at slow). Widening the diode stack alone changed nothing. The string resistors were doubled in width, the local tune-current sink and the injected copies were made 10 um and 4 um long, and the tune diode was made a full copy of a switch stack, with R8 raised to keep the tuning range. The sigma fell to 2.7% at code 32 and to 0.7% at code 63, and the 20 samples now calibrate to 3.78 to 4.21 MHz. The low end has only 1.6% of margin, and the rest of the spread comes from the gate drive of the switches, which depends on each cell's own tail and tune currents.
+
+## Bias still moving at the first bit
+With the wider sinks the vbn line carries about 200 pF, and at slow it took about 3 us to charge after the supply ramp. Until it settles, the replica's outputs push their common-mode current through the preload switches into the ladder, which lifts vcm to 0.54 V and holds vbpt near 0.07 V. With a wait of 8 cycles, one of 20 mismatch samples at slow opened its first window with vbpt 48 mV short of its final value. The wait is now 13 cycles, which puts the first window at 6.4 us and the end of the calibration at 39.5 cycles.
+
+## Ladder loaded by the replica during preload (open)
+During every preload the replica's outputs are tied to the vthp and vthn taps, so any difference between the replica's own common-mode point and vcm flows as current into the ladder. At slow the taps sit about 5 mV lower in preload than in the window, and V_th differs by about 1 mV, or 0.3%. The preload residue reached 0.54% of V_th in 20 mismatch samples at slow, against 0.1% at the three corners. A buffered preload or a lower ladder impedance would remove it, and it is budgeted with the corners and mismatch still to close.
