@@ -45,8 +45,8 @@ The plan was reviewed before any circuit was drawn, by reviewers who worked conc
    * - DR-7
      - Preloading C_int while the replica still sees ±V_r/2 leaves gm·V_r·R_on on it.
      - Major
-     - The replica's inputs sit at vcm during the preload.
-     - The calibrate bench prints the worst preload residue (preload_residue_pct).
+     - The replica's inputs sit at vcm during the preload. At the three corners the residue is at most 0.08% of V_th. Still open: in 20 mismatch samples at slow it reaches 0.23%, because the replica's common-mode current flows into the ladder taps while they preload C_int.
+     - The calibrate bench prints the worst preload residue (preload_residue_pct) at every corner and sample.
    * - DR-8
      - 1/f noise of the folded-cascode sinks at L = 1 um gave about 330 uVrms.
      - Major
@@ -71,7 +71,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who worked conc
      - At power-up the first bits can be decided before vbn has charged its sink gates, and a wrong MSB stays, while every bench started from a settled operating point.
      - Major
      - The search waits 13 cycles after the synchroniser before the first bit, and vbn is driven by a half-scale replica of a whole cell side (45 uA). With 8 cycles the case held: after the sinks were widened to 400 um, vbn took about 3 us to charge at slow, and in one of 20 mismatch samples vbpt was still 48 mV from its final value when the first window opened. The calibration now ends after 39.5 cycles. The calibrate transient ramps vdd, ibias and vref up from zero over 1 us and releases rst_n at 2.125 us. vdd, vref and ibias must be valid when rst_n is released.
-     - The calibrate bench at every corner and sample starts from the ramp and prints bias_settle_mv, the error of vbn and vbpt at the first window against their final values. A goal of the configuration holds it within 5 mV.
+     - The calibrate bench at every corner and sample starts from the ramp and prints bias_settle_mv, the error of vbn and vbpt at the first window against their final values. The project's own row bias_settle holds it within 5 mV, and the 20 samples at slow stay within 0.9 mV.
    * - R-2
      - No bench puts the extracted transconductor back into the filter, so every row can pass on schematics while layout excess phase lowers fc.
      - Major

@@ -40,11 +40,16 @@ module sar_cal #(
     logic                  finished;
     logic [1:0]            reset_sync;
     logic                  rst_sync_n;
+    logic                  restart_n;
 
     // Reset synchroniser
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) reset_sync <= 2'b00;
-        else        reset_sync <= {reset_sync[0], 1'b1};
+    // The static override restarts the search through the same synchroniser, so leaving
+    // the override is timed like a reset release.
+    assign restart_n = rst_n & ~ovr_en;
+
+    always_ff @(posedge clk or negedge restart_n) begin
+        if (!restart_n) reset_sync <= 2'b00;
+        else            reset_sync <= {reset_sync[0], 1'b1};
     end
 
     assign rst_sync_n = reset_sync[1];
@@ -52,15 +57,6 @@ module sar_cal #(
     // Search sequence
     always_ff @(posedge clk or negedge rst_sync_n) begin
         if (!rst_sync_n) begin
-            state     <= S_WAIT;
-            count     <= '0;
-            bit_index <= 3'd5;
-            trial     <= 6'd0;
-            finished  <= 1'b0;
-            run       <= 1'b0;
-            drive     <= 1'b0;
-            hold      <= 1'b0;
-        end else if (ovr_en) begin
             state     <= S_WAIT;
             count     <= '0;
             bit_index <= 3'd5;
@@ -131,8 +127,8 @@ module sar_cal #(
             flip  <= 1'b0;
             latch <= 1'b0;
         end else begin
-            flip  <= (state == S_INTEGRATE) && !ovr_en;
-            latch <= (state == S_COMPARE) && !ovr_en;
+            flip  <= state == S_INTEGRATE;
+            latch <= state == S_COMPARE;
         end
     end
 

@@ -54,4 +54,4 @@ In 20 mismatch samples at slow the calibrated cutoff ranged from 3.59 to 4.21 MH
 With the wider sinks the vbn line carries about 200 pF, and at slow it took about 3 us to charge after the supply ramp. Until it settles, the replica's outputs push their common-mode current through the preload switches into the ladder, which lifts vcm to 0.54 V and holds vbpt near 0.07 V. With a wait of 8 cycles, one of 20 mismatch samples at slow opened its first window with vbpt 48 mV short of its final value. The wait is now 13 cycles, which puts the first window at 6.4 us and the end of the calibration at 39.5 cycles.
 
 ## Ladder loaded by the replica during preload (open)
-During every preload the replica's outputs are tied to the vthp and vthn taps, so any difference between the replica's own common-mode point and vcm flows as current into the ladder. At slow the taps sit about 5 mV lower in preload than in the window, and V_th differs by about 1 mV, or 0.3%. The preload residue reached 0.54% of V_th in 20 mismatch samples at slow, against 0.1% at the three corners. A buffered preload or a lower ladder impedance would remove it, and it is budgeted with the corners and mismatch still to close.
+During every preload the replica's outputs are tied to the vthp and vthn taps, so any difference between the replica's own common-mode point and vcm flows as current into the ladder. At slow the taps sit about 5 mV lower in preload than in the window, and V_th differs by about 1 mV, or 0.3%. The preload residue reached 0.23% of V_th in 20 mismatch samples at slow (0.54% before the longer bias wait), against at most 0.08% at the three corners. A buffered preload or a lower ladder impedance would remove it, and it is budgeted with the corners and mismatch still to close.
