@@ -28,10 +28,11 @@ Figures from the first cut, on the schematic (no block is drawn yet), as printed
 | Output noise, 1 kHz to 4 MHz (uVrms) | at most 300 | 256 | 217 | 295 | schematic, calibrate (.noise estimate) |
 | Supply power while filtering (mW) | at most 4 at tt | 2.68 | | | schematic, calibrate |
 | CMFB phase margin, worst loop (deg) | at least 45 | 92.1 | 81.7 | 93.3 | schematic, cmfb |
+| Bias error at the first window, own row bias_settle (mV) | -5 to 5 | -0.04 | -0.44 | -0.03 | schematic, calibrate |
 | Cutoff at the reset code 32, before calibration (MHz) | reported | 4.170 | 3.760 | 4.561 | schematic, calibrate |
 | Model against transistors, group delay, area | | | | | not built yet (signoff/pending) |
 
-Rows that are not met, and parts that are not built yet, are listed in signoff/pending with their reasons. THD and noise are taken at the calibrated code. The noise is an estimate from .noise with the search's phases held in their safe state, since ngspice has no periodic noise analysis.
+Rows that are not met, and parts that are not built yet, are listed in signoff/pending with their reasons. Of the two planted faults, top_source_length is caught by row cmfb_stability. The other, replica_sense_swap, makes the cmfb run fail with no figure, which the sign-off does not count as a catch, so it stands in the pending list as a listed miss. THD and noise are taken at the calibrated code. The noise is an estimate from .noise with the search's phases held in their safe state, since ngspice has no periodic noise analysis.
 
 ## Using it
 
