@@ -57,7 +57,6 @@ echo "step_min_pct = $&step_min_pct"
 * bias point at code 32
 alter itune dc = 12u
 op
-let idd_cell_ua = 1e6*(-i(vdd) - 0)
 let out_cm_v = (v(freep)+v(freen))/2
 let fold_v = v(xdut.fp)
 let source_v = v(xdut.sp)
@@ -70,8 +69,6 @@ echo "source_v = $&source_v"
 echo "tap_a_v = $&tap_a_v"
 echo "gate_v = $&gate_v"
 echo "cm_node_v = $&cm_node_v"
-print v(vbp) v(vbpt) v(vbpc) v(vbn) v(vbnc) v(vtp) v(vtn) v(vtune) v(xdut.up) v(xbias.rcm) v(xbias.rfold) v(xdut.fn) v(xdut.un) v(xdut.cm) v(itune)
-print @m.xdut.xm9a.msky130_fd_pr__nfet_01v8[id] @m.xdut.xm15.msky130_fd_pr__pfet_01v8[id] @m.xdut.xm1a.msky130_fd_pr__pfet_01v8[id]
 
 * output resistance a side, differential drive at the outputs
 alter vinp acmag=0
