@@ -20,16 +20,16 @@ Figures from the first cut, on the schematic (no block is drawn yet), as printed
 
 | Figure | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|
-| Cutoff after calibration (MHz) | 3.8 to 4.2 | 3.993 | 3.957 | 4.103 | schematic, calibrate |
-| Cutoff in 20 mismatch samples at slow (MHz) | 3.72 to 4.28 | | 3.780 to 4.210 | | schematic, calibrate |
-| Calibrated code | | 30 | 34 | 26 | schematic, calibrate |
+| Cutoff after calibration (MHz) | 3.8 to 4.2 | 3.992 | 4.055 | 4.102 | schematic, calibrate |
+| Cutoff in 20 mismatch samples at slow (MHz) | 3.72 to 4.28 | | 3.779 to 4.209 | | schematic, calibrate |
+| Calibrated code | | 30 | 35 | 26 | schematic, calibrate |
 | Calibration time (cycles after reset release) | at most 120 | 39.5 | 39.5 | 39.5 | schematic, calibrate |
-| THD, 0.6 Vpp differential at 200 kHz (dB) | at most -40 (stretch -48) | -49.0 | -46.6 | -45.9 | schematic, calibrate |
-| Output noise, 1 kHz to 4 MHz (uVrms) | at most 300 | 256 | 217 | 295 | schematic, calibrate (.noise estimate) |
+| THD, 0.6 Vpp differential at 200 kHz (dB) | at most -40 (stretch -48) | -49.0 | -45.5 | -45.9 | schematic, calibrate |
+| Output noise, 1 kHz to 4 MHz (uVrms) | at most 300 | 256 | 214 | 295 | schematic, calibrate (.noise estimate) |
 | Supply power while filtering (mW) | at most 4 at tt | 2.68 | | | schematic, calibrate |
-| CMFB phase margin, worst loop (deg) | at least 45 | 92.1 | 81.7 | 93.3 | schematic, cmfb |
+| CMFB phase margin, worst loop (deg) | at least 45 | 92.1 | 81.4 | 93.3 | schematic, cmfb |
 | Bias error at the first window, own row bias_settle (mV) | -5 to 5 | -0.04 | -0.44 | -0.03 | schematic, calibrate |
-| Cutoff at the reset code 32, before calibration (MHz) | reported | 4.170 | 3.760 | 4.561 | schematic, calibrate |
+| Cutoff at the reset code 32, before calibration (MHz) | reported | 4.170 | 3.759 | 4.560 | schematic, calibrate |
 | Model against transistors, group delay, area | | | | | not built yet (signoff/pending) |
 
 Rows that are not met, and parts that are not built yet, are listed in signoff/pending with their reasons. Of the two planted faults, top_source_length is caught by row cmfb_stability. The other, replica_sense_swap, makes the cmfb run fail with no figure, which the sign-off does not count as a catch, so it stands in the pending list as a listed miss. THD and noise are taken at the calibrated code. The noise is an estimate from .noise with the search's phases held in their safe state, since ngspice has no periodic noise analysis.

@@ -36,7 +36,7 @@ Through inv_2 the complement of a phase led its true line by up to 230 ps at slo
 The calibrate bench first released rst_n exactly on a rising clock edge, so the synchroniser could take it one cycle early or late. Release is now a quarter period later (2.125 us).
 
 ## Common-mode loops near oscillation at slow
-With 80 um, 1 um long top sources and 0.3 um triode devices, the cmfb bench gave 17 degrees of phase margin on node N2 and 20 degrees for the replica in hold at slow, with crossovers near 100 MHz. At slow the triode pair runs near its threshold, so the loop gain is highest there, and the large top sources put a pole at the CMFB node. The top sources are now 40 um by 0.5 um, the triode devices 0.15 um long, and each output carries 0.3 pF of MIM to vss. The worst margin is now 83 degrees at slow and about 92 degrees at tt and fast.
+With 80 um, 1 um long top sources and 0.3 um triode devices, the cmfb bench gave 17 degrees of phase margin on node N2 and 20 degrees for the replica in hold at slow, with crossovers near 100 MHz. At slow the triode pair runs near its threshold, so the loop gain is highest there, and the large top sources put a pole at the CMFB node. The top sources are now 40 um by 0.5 um, the triode devices 0.15 um long, and each output carries 0.3 pF of MIM to vss. The worst margin is now about 81 degrees at slow and about 92 degrees at tt and fast (cmfb bench).
 
 ## Triode devices saturated at slow
 At 0.3 um the CMFB triode devices saturated at slow (0.36 V across them), the replica's vbpt line fell to 24 mV and the top sources were left in triode, so the output resistance dropped to 0.96 MOhm. At 0.15 um they have a lower threshold and stay in the triode region.
