@@ -1,24 +1,30 @@
 CELLS := gm_cell bias_gen tune_gen tune_dac cal_ladder integrator comparator
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/%.spice)
+LVS_NETLISTS := $(CELLS:%=build/lvs/%.spice)
 
 .PHONY: all setup netlists calibrate test cosim clean
-.PRECIOUS: xschem/%.sch
 
 all: netlists cosim
 
-netlists: $(NETLISTS)
-
-# Leaf schematics are generated from their device lists
-xschem/%.sch: xschem/src/%.cell tools/schgen.py
-	python3 tools/schgen.py $< $@
+netlists: $(NETLISTS) $(LVS_NETLISTS)
 
 # xschem comments out the top cell's .subckt and ends the file with .end, which
 # would stop any deck that includes it, so both are mended here.
+MEND := sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d'
+
+# Simulation netlists, with the wire loads
 build/%.spice: xschem/%.sch
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/xschem $<
-	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' build/xschem/$*.spice > $@
+	$(MEND) build/xschem/$*.spice > $@
+
+# LVS netlists. lvs_ignore leaves out the wire loads (parax_cap with lvs_ignore=open).
+# set lvs_netlist is not used because it drops ad, as, pd and ps.
+build/lvs/%.spice: xschem/%.sch
+	@mkdir -p build/lvs build/xschem/lvs $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set lvs_ignore 1' -o build/xschem/lvs $<
+	$(MEND) build/xschem/lvs/$*.spice > $@
 
 # Python packages of the benches and tests
 setup:

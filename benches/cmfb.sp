@@ -19,10 +19,22 @@ vrefsrc vrefs 0 0.9
 rref2 vrefs vref 50
 itune itune 0 {4u + code*0.25u}
 rtune itune 0 20meg
-xbias ibias vcm ibdac vbp vbpt vbpc vbn vbnc vdd 0 bias_gen
+xbias ibias vcm ibdac vbp vbpc vbn vbnc vbt vbs cmr vdd 0 bias_gen
 rdac ibdac 0 70k
 xtune itune vtn vtp vtune vdd 0 tune_gen
 xladder vref vcm vrp vrn vthp vthn 0 cal_ladder
+
+* bias and tune lines, wired past all seven cells as in the IP
+cw_vbp vbp 0 60f
+cw_vbt vbt 0 60f
+cw_vbs vbs 0 60f
+cw_cmr cmr 0 60f
+cw_vbpc vbpc 0 60f
+cw_vbn vbn 0 60f
+cw_vbnc vbnc 0 60f
+cw_vtn vtn 0 60f
+cw_vtp vtp 0 60f
+cw_vcm vcm 0 20f
 
 * filter with its input at rest through the front end
 vinp inps 0 0.45
@@ -30,7 +42,7 @@ vinn inns 0 0.45
 rinp inps inp 1k
 rinn inns inn 1k
 xfilter inp inn n1p n1n n2p n2n outp outn s1p s1n s2p s2n s3p s3n
-+ vbp vbpt vbpc vbn vbnc vtn vtp vdd 0 filter
++ vbp vbpc vbn vbnc vbt vbs cmr vtn vtp vdd 0 filter
 cadcp outp 0 0.5p
 cadcn outn 0 0.5p
 
@@ -50,7 +62,7 @@ vlatchb latch_b 0 {vdd}
 * being balanced, leaves the common-mode loop alone.
 rmid gop gon 10k
 xcal vcm vrp vrn vthp vthn gop gon rsp rsn run run_b drive drive_b flip flip_b hold hold_b
-+ latch latch_b q vbp vbpt vbpc vbn vbnc vtn vtp vdd 0 cal
++ latch latch_b q vbp vbpc vbn vbnc vbt vbs cmr vtn vtp vdd 0 cal
 
 * One probe pair a loop, from each node into its sense lines. The voltage run drives
 * both lines in phase, the current run injects into both nodes in phase.
@@ -73,7 +85,9 @@ ip4n 0 gon dc 0 ac 0
 
 .control
 set num_threads=1
-let worst = 1000
+let worst_margin = 1000
+let worst_gain = 1000
+let crossed = 0
 let loop = 1
 while loop le 6
   if loop = 1
@@ -137,28 +151,49 @@ while loop le 6
   alter $iprobep acmag=1
   alter $iproben acmag=1
   ac dec 20 1k 2g
-  let iload = -(i($vprobep)+i($vproben))
-  let ti = (2-iload)/iload
-  let tv = {$voltage_plot}.tv
-  let t = (tv*ti-1)/(tv+ti+2)
-  let tdb = db(t)
-  let tph = 180/pi*cph(t)
   alter $iprobep acmag=0
   alter $iproben acmag=0
 
-  meas ac fu when tdb=0 fall=1
-  meas ac phase_at_fu find tph at=fu
-  let margin = 180 + phase_at_fu
-  let fu_mhz = fu/1e6
-  echo "pm_{$name}_deg = $&margin"
-  echo "fu_{$name}_mhz = $&fu_mhz"
-  if margin lt const.worst
-    let const.worst = margin
+  * Tian's T with the current ratio (2-iload)/iload multiplied out, so that an open
+  * loop (no current into the sense lines) gives T = 0 rather than a division by zero.
+  * The magnitude is floored at -200 dB because db() of an exact zero is an error.
+  let iload = -(i($vprobep)+i($vproben))
+  let tv = {$voltage_plot}.tv
+  let t = (tv*(2-iload)-iload)/(tv*iload+2+iload)
+  let tdb = db(mag(t)+1e-10)
+  let tph = 180/pi*cph(t)
+
+  * low-frequency gain, which an open loop loses
+  meas ac lf_gain_{$name}_db find tdb at=10k
+  let gain = lf_gain_{$name}_db
+  if gain lt const.worst_gain
+    let const.worst_gain = gain
+  end
+
+  * Unity-gain crossing. A failed measure keeps an old value, so each one is preset
+  * and a loop that never crosses prints no margin.
+  let fu_{$name} = -1
+  meas ac fu_{$name} when tdb=0 fall=1
+  let crossing = fu_{$name}
+  if crossing gt 0
+    meas ac phase_at_fu_{$name} find tph at=crossing
+    let margin = 180 + phase_at_fu_{$name}
+    let fu_mhz = crossing/1e6
+    echo "pm_{$name}_deg = $&margin"
+    echo "fu_{$name}_mhz = $&fu_mhz"
+    let const.crossed = const.crossed + 1
+    if margin lt const.worst_margin
+      let const.worst_margin = margin
+    end
   end
   let loop = const.loop + 1
   let const.loop = loop
 end
-let pm_deg = const.worst
-echo "pm_deg = $&pm_deg"
+let lf_gain_db = const.worst_gain
+echo "lf_gain_db = $&lf_gain_db"
+if const.crossed gt 0
+  let pm_deg = const.worst_margin
+  echo "pm_deg = $&pm_deg"
+end
 .endc
 .end

@@ -1,4 +1,4 @@
-gm_cell: transconductance over the tune range, output resistance and common mode
+gm_cell: transconductance and delay over the tune range, output resistance, common mode and headroom
 .include build/gm_cell.spice
 .include build/bias_gen.spice
 .include build/tune_gen.spice
@@ -12,7 +12,7 @@ rcm vcmref vcm 5k
 rdac ibdac 0 70k
 itune itune 0 4u
 rtune itune 0 20meg
-xbias ibias vcm ibdac vbp vbpt vbpc vbn vbnc vdd 0 bias_gen
+xbias ibias vcm ibdac vbp vbpc vbn vbnc vbt vbs cmr vdd 0 bias_gen
 xtune itune vtn vtp vtune vdd 0 tune_gen
 
 * inputs from the previous cell's output resistance
@@ -22,24 +22,33 @@ rinp inps inp 1k
 rinn inns inn 1k
 
 * cell with its outputs held at vcm
-xdut inp inn outp outn outp outn vbp vbpt vbpc vbn vbnc vtn vtp vdd 0 gm_cell
+xdut inp inn outp outn outp outn vbp vbpc vbn vbnc vbt vbs cmr vtn vtp vdd 0 gm_cell
 voutp outp 0 dc 0.45 ac 0
 voutn outn 0 dc 0.45 ac 0
 
 * the same cell with free outputs, loaded like node N1
-xfree inp inn freep freen freep freen vbp vbpt vbpc vbn vbnc vtn vtp vdd 0 gm_cell
+xfree inp inn freep freen freep freen vbp vbpc vbn vbnc vbt vbs cmr vtn vtp vdd 0 gm_cell
 rfree freep freen 10k
 cfree freep freen 1.2p
+ipushp 0 freep dc 0
+ipushn 0 freen dc 0
 
 .control
 set num_threads=1
 let gm = vector(64)
+let delay = vector(64)
+let cm_rest = 0
 let code = 0
 while code < 64
   alter itune dc = 4u + code*0.25u
   op
   ac lin 1 10k 10k
   let gm[code] = real(i(voutp))
+
+  * delay from the phase of i(voutp) against the pins, positive for a lagging cell
+  ac lin 1 4meg 4meg
+  let gain = i(voutp)/(v(inp)-v(inn))
+  let delay[code] = -ph(gain)/(2*pi*4e6)
   let code = code + 1
 end
 let gm_code0_us = 1e6*gm[0]
@@ -54,6 +63,20 @@ echo "gm_code63_us = $&gm_code63_us"
 echo "step_worst_pct = $&step_worst_pct"
 echo "step_min_pct = $&step_min_pct"
 
+let delay_code0_ns = 1e9*delay[0]
+let delay_code32_ns = 1e9*delay[32]
+let delay_code63_ns = 1e9*delay[63]
+let delay_most = vecmax(delay)
+let delay_least = vecmin(delay)
+let delay_ns = 1e9*delay_most
+if abs(delay_least) gt abs(delay_most)
+  let delay_ns = 1e9*delay_least
+end
+echo "delay_code0_ns = $&delay_code0_ns"
+echo "delay_code32_ns = $&delay_code32_ns"
+echo "delay_code63_ns = $&delay_code63_ns"
+echo "delay_ns = $&delay_ns"
+
 * bias point at code 32
 alter itune dc = 12u
 op
@@ -62,13 +85,40 @@ let fold_v = v(xdut.fp)
 let source_v = v(xdut.sp)
 let tap_a_v = v(xdut.a)
 let gate_v = v(xdut.g)
-let cm_node_v = v(xdut.cm)
+let sense_drop_v = v(vdd) - v(xdut.cm)
+let reference_drop_v = v(vdd) - v(cmr)
 echo "out_cm_v = $&out_cm_v"
 echo "fold_v = $&fold_v"
 echo "source_v = $&source_v"
 echo "tap_a_v = $&tap_a_v"
 echo "gate_v = $&gate_v"
-echo "cm_node_v = $&cm_node_v"
+echo "sense_drop_v = $&sense_drop_v"
+echo "reference_drop_v = $&reference_drop_v"
+
+* saturation headroom from node voltages alone, worse side
+let cascode_source = v(xdut.up)
+if v(xdut.un) gt cascode_source
+  let cascode_source = v(xdut.un)
+end
+let sink_vds_v = v(xdut.fp)
+if v(xdut.fn) lt sink_vds_v
+  let sink_vds_v = v(xdut.fn)
+end
+let top_source_vsd_v = v(vdd) - cascode_source
+let vbpc_v = v(vbpc)
+echo "top_source_vsd_v = $&top_source_vsd_v"
+echo "sink_vds_v = $&sink_vds_v"
+echo "vbpc_v = $&vbpc_v"
+
+* common-mode shift of the free cell for 1 uA into each output
+let const.cm_rest = out_cm_v
+alter ipushp dc = 1u
+alter ipushn dc = 1u
+op
+let cm_mv_per_ua = 1e3*((v(freep)+v(freen))/2 - cm_rest)
+echo "cm_mv_per_ua = $&cm_mv_per_ua"
+alter ipushp dc = 0
+alter ipushn dc = 0
 
 * output resistance a side, differential drive at the outputs
 alter vinp acmag=0

@@ -88,9 +88,9 @@ echo "gain_error_pct = $&gain_error_pct"
 echo "offset_error_pct = $&offset_error_pct"
 echo "ibref_v = $&ibref_v"
 
-* output current held from 0.5 V to vdd - 0.5 V at code 63
+* output current held from 0.3 V to vdd - 0.5 V at code 63 (tune_gen puts iout at 0.40 V at slow, code 63)
 save i(vforce)
-dc vforce 0.5 $vhigh 0.01
+dc vforce 0.3 $vhigh 0.01
 let icomp = -i(vforce)
 let compliance_pct = 100*abs(icomp[length(icomp)-1] - icomp[0])/icomp[0]
 echo "compliance_pct = $&compliance_pct"

@@ -3,7 +3,8 @@ import math
 import numpy as np
 import pytest
 
-from powtune.measure import MeasureError, cutoff_hz, integrated_noise, read_table, thd_db, worst
+from powtune.measure import (MeasureError, average, cutoff_hz, group_delay_s, group_delay_variation_s,
+                             integrated_noise, read_table, thd_db, worst)
 
 
 def bessel3(freq, fc):
@@ -91,6 +92,89 @@ def test_thd_refuses_nan():
         thd_db(time, signal, 200e3, 2)
 
 
+def test_thd_window_from_start():
+    time = uneven_time(30e-6, 90000)
+    signal = np.where(time < 15e-6, distorted(time, 0.01, 0.003), distorted(time, 0.1, 0))
+    expected = 10 * math.log10(0.01 ** 2 + 0.003 ** 2)
+    assert thd_db(time, signal, 200e3, 2, start=4e-6) == pytest.approx(expected, abs=0.1)
+    assert thd_db(time, signal, 200e3, 2) == pytest.approx(-20, abs=0.1)
+
+
+def test_thd_refuses_window_past_the_record():
+    time = np.linspace(0, 20e-6, 20001)
+    with pytest.raises(MeasureError, match="outside the record"):
+        thd_db(time, distorted(time, 0.01, 0), 200e3, 2, start=11e-6)
+    with pytest.raises(MeasureError, match="outside the record"):
+        thd_db(time, distorted(time, 0.01, 0), 200e3, 2, start=-1e-6)
+
+
+# Group delay
+
+def test_group_delay_of_first_order_pole():
+    freq = np.logspace(4, 8, 201)
+    tau = 40e-9
+    omega = 2 * np.pi * freq
+    expected = tau / (1 + (omega * tau) ** 2)
+    assert group_delay_s(freq, 1 / (1 + 1j * omega * tau)) == pytest.approx(expected, rel=5e-3)
+
+
+def test_group_delay_sign_of_a_lead():
+    freq = np.logspace(4, 7, 151)
+    assert group_delay_s(freq, np.exp(2j * np.pi * freq * 30e-9)) == pytest.approx(np.full(151, -30e-9), rel=1e-6)
+
+
+def test_group_delay_unwraps_past_180_degrees():
+    # 100 ns of pure delay turns the phase through -180 degrees at 5 MHz and keeps going
+    freq = np.linspace(1e5, 30e6, 3000)
+    response = 0.5 * np.exp(-2j * np.pi * freq * 100e-9)
+    assert group_delay_s(freq, response) == pytest.approx(np.full(3000, 100e-9), rel=1e-6)
+    assert group_delay_variation_s(freq, response, 20e6) < 1e-15
+
+
+def test_group_delay_variation_of_bessel_prototype():
+    freq = np.logspace(4, 8, 201)
+    assert group_delay_variation_s(freq, bessel3(freq, 4e6), 3e6) == pytest.approx(1.12e-9, abs=0.02e-9)
+
+
+def test_group_delay_variation_scales_with_cutoff():
+    freq = np.logspace(4, 8, 201)
+    slow = group_delay_variation_s(freq, bessel3(freq, 2e6), 1.5e6)
+    fast = group_delay_variation_s(freq, bessel3(freq, 4e6), 3e6)
+    assert slow / fast == pytest.approx(2, rel=0.01)
+
+
+def test_group_delay_variation_of_first_order_pole():
+    freq = np.logspace(4, 8, 201)
+    tau = 40e-9
+    omega_high = 2 * np.pi * 3e6
+    expected = tau / (1 + (2 * np.pi * 1e4 * tau) ** 2) - tau / (1 + (omega_high * tau) ** 2)
+    value = group_delay_variation_s(freq, 1 / (1 + 2j * np.pi * freq * tau), 3e6)
+    assert value == pytest.approx(expected, rel=5e-3)
+
+
+@pytest.mark.parametrize("freq, response, message", [
+    (np.logspace(4, 8, 2), np.ones(2, dtype=complex), "three points"),
+    (np.logspace(4, 8, 41), np.ones(40, dtype=complex), "match"),
+    (np.logspace(4, 8, 41), np.ones(41), "complex"),
+    (np.logspace(8, 4, 41), np.ones(41, dtype=complex), "increasing"),
+    (np.logspace(4, 8, 41), np.where(np.arange(41) == 7, np.nan, 1).astype(complex), "finite"),
+    (np.logspace(4, 8, 41), np.where(np.arange(41) == 7, 0, 1).astype(complex), "nonzero"),
+    (np.logspace(4, 8, 41), np.where(np.arange(41) == 7, -1, 1).astype(complex), "jumps"),
+])
+def test_group_delay_refuses_garbled_input(freq, response, message):
+    with pytest.raises(MeasureError, match=message):
+        group_delay_s(freq, response)
+
+
+def test_group_delay_variation_refuses_a_short_sweep():
+    freq = np.logspace(4, 6, 101)
+    with pytest.raises(MeasureError, match="not up to"):
+        group_delay_variation_s(freq, bessel3(freq, 4e6), 3e6)
+    freq = np.logspace(6.45, 8, 101)
+    with pytest.raises(MeasureError, match="fewer than three"):
+        group_delay_variation_s(freq, bessel3(freq, 4e6), 3e6)
+
+
 # Integrated noise
 
 def test_noise_of_flat_density():
@@ -124,6 +208,49 @@ def test_noise_refuses_negative_density():
     density[3] = -1e-8
     with pytest.raises(MeasureError, match="non-negative"):
         integrated_noise(freq, density, 1e3, 4e6)
+
+
+# Average over an interval
+
+def test_average_of_a_ramp_on_an_uneven_grid():
+    # Dense points late in the interval would pull a plain mean towards the end
+    time = np.concatenate([np.linspace(0, 1e-6, 11), np.linspace(1.01e-6, 2e-6, 1000)])
+    assert average(time, 3 + time * 1e6, 0, 2e-6) == pytest.approx(4, rel=1e-6)
+
+
+def test_average_of_a_sine_over_whole_periods():
+    time = np.linspace(0, 10e-6, 20001)
+    signal = 0.45 + 0.15 * np.sin(2 * np.pi * 200e3 * time)
+    assert average(time, signal, 2.5e-6, 7.5e-6) == pytest.approx(0.45, abs=1e-6)
+
+
+def test_average_interpolates_the_interval_ends():
+    time = np.array([0, 1, 2, 3])
+    signal = np.array([0, 0, 2, 2])
+    assert average(time, signal, 0.5, 2.5) == pytest.approx(1.0)
+    assert average(time, signal, 1.5, 2.5) == pytest.approx(1.75)
+
+
+@pytest.mark.parametrize("start, stop, message", [
+    (2e-6, 1e-6, "empty"),
+    (1e-6, 1e-6, "empty"),
+    (-1e-6, 1e-6, "covers"),
+    (1e-6, 3e-6, "covers"),
+])
+def test_average_refuses_a_bad_interval(start, stop, message):
+    time = np.linspace(0, 2e-6, 101)
+    with pytest.raises(MeasureError, match=message):
+        average(time, np.ones_like(time), start, stop)
+
+
+def test_average_refuses_garbled_input():
+    time = np.linspace(0, 1, 11)
+    with pytest.raises(MeasureError, match="finite"):
+        average(time, np.where(time > 0.5, np.nan, 1.0), 0, 1)
+    with pytest.raises(MeasureError, match="increasing"):
+        average(time[::-1], np.ones(11), 0, 1)
+    with pytest.raises(MeasureError, match="match"):
+        average(time, np.ones(10), 0, 1)
 
 
 # Worst of a set

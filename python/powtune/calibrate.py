@@ -1,9 +1,4 @@
-"""The calibrate bench: the whole IP calibrating itself, then .ac and .noise at the found code.
-
-signoff runs this once for each corner and sample, with the models in $SIGNOFF_HEADER and
-the leaf cells in $SIGNOFF_NETLIST. It prints 'name = value' lines and exits non-zero when a
-simulation fails or when the two decks disagree on vtune by more than a quarter LSB.
-"""
+"""The calibrate bench: the whole IP calibrating itself, then .op, .ac and .noise at the found code."""
 
 import os
 import re
@@ -14,7 +9,8 @@ from pathlib import Path
 import numpy as np
 from scipy.integrate import trapezoid
 
-from powtune.measure import MeasureError, cutoff_hz, integrated_noise, read_table, thd_db, worst
+from powtune.measure import (MeasureError, average, cutoff_hz, group_delay_variation_s, integrated_noise,
+                             read_table, thd_db, worst)
 
 ROOT = Path(__file__).resolve().parents[2]
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
@@ -26,9 +22,22 @@ RAMP = 1e-6
 RELEASE = 2.125e-6
 SIGNAL_HZ = 200e3
 THD_PERIODS = 2
-STOP = 23e-6
+# THD and power are taken from SETTLING after done, and the THD record must end by STOP.
+# With done at about 40 cycles that leaves 2 us of slack for a later done.
+SETTLING = 2e-6
+STOP = 26e-6
+DELAY_BAND_HZ = 3e6
 START_CODE = 32
 PLATES = ("xip.xcal.xintegrator.top", "xip.xcal.xintegrator.bot")
+BIAS_LINES = ("xip.vbn", "xip.vbt", "xip.vbs", "xip.cmr")
+BIAS_PROBES = " ".join(f"v({line})" for line in BIAS_LINES)
+COMMON_MODES = [("xip.xcal.ginp", "xip.xcal.ginn"), ("xip.n1p", "xip.n1n"), ("xip.n2p", "xip.n2n"), ("outp", "outn")]
+COMMON_MODE_PROBES = " ".join(f"(v({positive})+v({negative}))/2" for positive, negative in COMMON_MODES)
+
+OP_NODES = {
+    "vcm": "xip.vcm",
+    "n1p": "xip.n1p", "n1n": "xip.n1n", "n2p": "xip.n2p", "n2n": "xip.n2n", "n3p": "outp", "n3n": "outn",
+}
 
 PORTS = "inp inn outp outn vref ibias vtune code0 code1 code2 code3 code4 code5 run drive flip hold latch cmp vdd 0"
 CONTROLS = ["code0", "code1", "code2", "code3", "code4", "code5", "run", "drive", "flip", "hold", "latch"]
@@ -77,13 +86,13 @@ xip {PORTS} powtune
 """
 
 
-def transient_deck(header, netlist, vdd, folder):
+def transient_deck(header, netlist, vdd, duty, folder):
     bridges = " ".join(CONTROLS)
     return f"""* Powtune calibration transient
 {includes(header, netlist)}
 {surroundings(vdd, ramped=True)}
 * Bench clock: 4 MHz, 1 ns edges through 50 ohm, received by a kit buffer
-vclock clock_source 0 pulse(0 {vdd} 0 1n 1n {PERIOD / 2 - 1e-9} {PERIOD})
+vclock clock_source 0 pulse(0 {vdd} 0 1n 1n {duty * PERIOD - 1e-9} {PERIOD})
 rclock clock_source clk 50
 xclock clk 0 0 vdd vdd clock_in sky130_fd_sc_hd__buf_2
 
@@ -101,13 +110,15 @@ afrom_logic [d_code0 d_code1 d_code2 d_code3 d_code4 d_code5 d_done d_run d_driv
 .model sar_cal d_cosim(simulation="{COSIM}" delay=10p)
 
 .control
-save v(outp) v(outn) v(done) v(run) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(vtune) v(xip.vthp) v(xip.vthn) v(vdd_source) i(vsupply) v(xip.vbn) v(xip.vbpt) v({PLATES[0]}) v({PLATES[1]})
+save v(outp) v(outn) v(done) v(run) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(vtune) v(xip.vthp) v(xip.vthn) v(vdd_source) i(vsupply) {BIAS_PROBES} v({PLATES[0]}) v({PLATES[1]}) v(xip.gop) v(xip.gon) v(xip.vcm) v(xip.xcal.ginp) v(xip.xcal.ginn) v(xip.n1p) v(xip.n1n) v(xip.n2p) v(xip.n2n)
 tran 0.5n {STOP} 0 5n
 wrdata {folder}/output.txt v(outp)-v(outn)
 wrdata {folder}/supply.txt v(vdd_source)*(-i(vsupply))
 wrdata {folder}/logic.txt v(done) v(run) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(vtune)
-wrdata {folder}/bias.txt v(xip.vbn) v(xip.vbpt)
+wrdata {folder}/bias.txt {BIAS_PROBES}
 wrdata {folder}/plates.txt v({PLATES[0]})-v({PLATES[1]}) v(xip.vthp)-v(xip.vthn)
+wrdata {folder}/replica.txt (v(xip.gop)+v(xip.gon))/2-v(xip.vcm)
+wrdata {folder}/common_mode.txt {COMMON_MODE_PROBES}
 quit
 .endc
 .end
@@ -123,6 +134,7 @@ def small_signal_deck(header, netlist, vdd, code, folder):
         return "\n".join(f"alter vhold_code{bit} dc={((value >> bit) & 1) * vdd}" for bit in range(6))
 
     neighbour = code + 1 if code < 63 else code - 1
+    operating_point = "\n".join(f"let op_{name} = v({node})\necho \"op_{name} $&op_{name}\"" for name, node in OP_NODES.items())
     return f"""* Powtune small-signal deck at a held code
 {includes(header, netlist)}
 {surroundings(vdd, ramped=False)}
@@ -138,8 +150,9 @@ vhold_latch latch 0 0
 op
 let vtune_found = v(vtune)
 echo "vtune_found_op $&vtune_found"
+{operating_point}
 ac dec 50 10k 100meg
-wrdata {folder}/ac_found.txt mag(v(outp)-v(outn))
+wrdata {folder}/ac_found.txt v(outp)-v(outn)
 noise v(outp,outn) vinp dec 50 1k 5meg
 setplot noise1
 wrdata {folder}/noise.txt onoise_spectrum
@@ -155,6 +168,18 @@ quit
 .endc
 .end
 """
+
+
+def clock_duty():
+    """The clock's duty cycle, 0.5 unless a crossing run sets the parameter duty (--at duty=0.45)."""
+    text = os.environ.get("SIGNOFF_DUTY", "0.5")
+    try:
+        duty = float(text)
+    except ValueError:
+        raise BenchError(f"duty {text!r} is not a number") from None
+    if not 0.3 <= duty <= 0.7:
+        raise BenchError(f"duty {duty:g} is outside 0.3 to 0.7")
+    return duty
 
 
 def simulate(deck, path):
@@ -186,13 +211,8 @@ def echoed(text, name):
     return float(match[1])
 
 
-def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    figures, failed = {}, []
-
-    simulate(transient_deck(header, netlist, vdd, folder), folder / "transient.sp")
+def transient_figures(folder, vdd, figures, failed):
+    """Figures of the calibration transient. Returns the found code and the final vtune."""
     logic = read_table(folder / "logic.txt", 18)
     time = logic[:, 0]
     done = crossings(time, logic[:, 1], vdd / 2)
@@ -202,63 +222,139 @@ def main():
         figures["cal_cycles"] = (done[0] - RELEASE) / PERIOD
     else:
         failed.append("done never rose")
-
-    plates = read_table(folder / "plates.txt", 4)
-    windows = [t for t in crossings(logic[:, 0], logic[:, 3], vdd / 2) if t > RELEASE]
-    residues = []
-    for start in windows:
-        plate = np.interp(start, plates[:, 0], plates[:, 1])
-        threshold = np.interp(start, plates[:, 2], plates[:, 3])
-        residues.append(100 * (plate + threshold) / threshold)
-    if residues:
-        figures["preload_residue_pct"] = worst(residues)
-    else:
+    windows = [t for t in crossings(time, logic[:, 3], vdd / 2) if t > RELEASE]
+    if not windows:
         failed.append("no integration window was seen")
 
+    def residue():
+        plates = read_table(folder / "plates.txt", 4)
+        residues = []
+        for start in windows:
+            plate = np.interp(start, plates[:, 0], plates[:, 1])
+            threshold = np.interp(start, plates[:, 2], plates[:, 3])
+            residues.append(100 * (plate + threshold) / threshold)
+        figures["preload_residue_pct"] = worst(residues)
+
     # Bias at the first window against its final value, since a wrong first bit stays
-    bias = read_table(folder / "bias.txt", 4)
+    def bias_settle():
+        bias = read_table(folder / "bias.txt", 2 * len(BIAS_LINES))
+        columns = range(1, 2 * len(BIAS_LINES), 2)
+        figures["bias_settle_mv"] = 1e3 * worst([np.interp(windows[0], bias[:, 0], bias[:, column]) - bias[-1, column]
+                                                 for column in columns])
+
+    # Replica output common mode just before each window closes
+    def replica_cm():
+        replica = read_table(folder / "replica.txt", 2)
+        ends = [start + PERIOD - 1e-9 for start in windows]
+        figures["replica_cm_mv"] = 1e3 * worst(np.interp(ends, replica[:, 0], replica[:, 1]))
+
     if windows:
-        first = [np.interp(windows[0], bias[:, 0], bias[:, column]) for column in (1, 3)]
-        figures["bias_settle_mv"] = 1e3 * worst([first[0] - bias[-1, 1], first[1] - bias[-1, 3]])
+        attempt("preload residue", residue, failed)
+        attempt("bias settling", bias_settle, failed)
+        attempt("replica common mode", replica_cm, failed)
 
-    output = read_table(folder / "output.txt", 2)
-    figures["thd_db"] = thd_db(output[:, 0], output[:, 1], SIGNAL_HZ, THD_PERIODS)
-    settled = (done[0] if done else STOP) + 1e-6
-    if settled > STOP - THD_PERIODS / SIGNAL_HZ:
-        failed.append("the THD record overlaps the calibration")
-    supply = read_table(folder / "supply.txt", 2)
-    after = supply[:, 0] >= settled
-    if np.count_nonzero(after) < 10:
-        failed.append("too little record after done for the power")
-    else:
-        figures["power_mw"] = 1e3 * trapezoid(supply[after, 1], supply[after, 0]) / (supply[after, 0][-1] - supply[after, 0][0])
-    vtune_transient = logic[-1, 17]
+    # THD record and power once the calibration has settled
+    if done:
+        settled = done[0] + SETTLING
+        end = settled + THD_PERIODS / SIGNAL_HZ
 
-    text = simulate(small_signal_deck(header, netlist, vdd, code, folder), folder / "small_signal.sp")
-    found = read_table(folder / "ac_found.txt", 2)
-    start = read_table(folder / "ac_start.txt", 2)
-    figures["fc_mhz"] = cutoff_hz(found[:, 0], found[:, 1]) / 1e6
-    figures["fc_uncal_mhz"] = cutoff_hz(start[:, 0], start[:, 1]) / 1e6
-    noise = read_table(folder / "noise.txt", 2)
-    figures["noise_uvrms"] = 1e6 * integrated_noise(noise[:, 0], noise[:, 1], 1e3, 4e6)
-    vtune_op, vtune_next = echoed(text, "vtune_found_op"), echoed(text, "vtune_next_op")
-    lsb = abs(vtune_next - vtune_op)
-    figures["vtune_transient_v"] = vtune_transient
-    figures["vtune_op_v"] = vtune_op
-    figures["vtune_error_lsb"] = abs(vtune_transient - vtune_op) / lsb if lsb > 0 else float("inf")
-    if not figures["vtune_error_lsb"] <= 0.25:
-        failed.append(f"the decks disagree on vtune by {figures['vtune_error_lsb']:.3g} LSB")
+        def distortion():
+            output = read_table(folder / "output.txt", 2)
+            figures["thd_db"] = thd_db(output[:, 0], output[:, 1], SIGNAL_HZ, THD_PERIODS, start=settled)
+
+        # Filter nodes carrying the signal at the end, against the replica's inputs in the windows
+        def systematic():
+            levels = read_table(folder / "common_mode.txt", 2 * len(COMMON_MODES))
+            time = levels[:, 0]
+            if STOP - 1 / SIGNAL_HZ < settled:
+                raise BenchError("the last signal period starts before the filter has settled")
+            replica = [average(time, levels[:, 1], start, start + PERIOD) for start in windows]
+            nodes = [average(time, levels[:, column], STOP - 1 / SIGNAL_HZ, STOP) for column in (3, 5, 7)]
+            figures["cm_vs_replica_mv"] = 1e3 * worst([node - level for node in nodes for level in replica])
+
+        def power():
+            supply = read_table(folder / "supply.txt", 2)
+            after = supply[:, 0] >= settled
+            if np.count_nonzero(after) < 10:
+                raise BenchError("too little record after done")
+            figures["power_mw"] = 1e3 * trapezoid(supply[after, 1], supply[after, 0]) / (supply[after, 0][-1] - supply[after, 0][0])
+
+        if end > STOP:
+            failed.append(f"the THD record from {settled * 1e6:.2f} us would end after the transient at {STOP * 1e6:g} us")
+        else:
+            attempt("THD", distortion, failed)
+        attempt("power", power, failed)
+        if windows:
+            attempt("systematic common mode", systematic, failed)
+    return code, logic[-1, 17]
+
+
+def small_signal_figures(folder, text, vtune_transient, figures, failed):
+    def response():
+        found = read_table(folder / "ac_found.txt", 3)
+        start = read_table(folder / "ac_start.txt", 2)
+        gain = found[:, 1] + 1j * found[:, 2]
+        figures["fc_mhz"] = cutoff_hz(found[:, 0], gain) / 1e6
+        figures["fc_uncal_mhz"] = cutoff_hz(start[:, 0], start[:, 1]) / 1e6
+        figures["gd_var_ns"] = 1e9 * group_delay_variation_s(found[:, 0], gain, DELAY_BAND_HZ)
+
+    def noise():
+        density = read_table(folder / "noise.txt", 2)
+        figures["noise_uvrms"] = 1e6 * integrated_noise(density[:, 0], density[:, 1], 1e3, 4e6)
+
+    # Common modes at the operating point, against the ladder tap
+    def common_mode():
+        node = {name: echoed(text, f"op_{name}") for name in OP_NODES}
+        vcm = node["vcm"]
+        levels = [(node[f"n{k}p"] + node[f"n{k}n"]) / 2 for k in (1, 2, 3)]
+        figures["out_cm_mv"] = 1e3 * (levels[2] - vcm)
+        figures["out_offset_mv"] = 1e3 * (node["n3p"] - node["n3n"])
+        figures["node_cm_mv"] = 1e3 * worst([level - vcm for level in levels])
+
+    # The held code must give the transient's vtune within a quarter LSB
+    def agreement():
+        vtune_op, vtune_next = echoed(text, "vtune_found_op"), echoed(text, "vtune_next_op")
+        lsb = abs(vtune_next - vtune_op)
+        figures["vtune_transient_v"] = vtune_transient
+        figures["vtune_op_v"] = vtune_op
+        figures["vtune_error_lsb"] = abs(vtune_transient - vtune_op) / lsb if lsb > 0 else float("inf")
+        if not figures["vtune_error_lsb"] <= 0.25:
+            raise BenchError(f"the decks disagree on vtune by {figures['vtune_error_lsb']:.3g} LSB")
+
+    attempt("response", response, failed)
+    attempt("noise", noise, failed)
+    attempt("common mode", common_mode, failed)
+    attempt("vtune", agreement, failed)
+
+
+def attempt(what, step, failed):
+    try:
+        step()
+    except (BenchError, MeasureError) as error:
+        failed.append(f"{what}: {error}")
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    figures, failed = {}, []
+
+    # Every failure is collected, so that the figures found so far are still printed
+    try:
+        simulate(transient_deck(header, netlist, vdd, clock_duty(), folder), folder / "transient.sp")
+        code, vtune_transient = transient_figures(folder, vdd, figures, failed)
+        text = simulate(small_signal_deck(header, netlist, vdd, code, folder), folder / "small_signal.sp")
+        small_signal_figures(folder, text, vtune_transient, figures, failed)
+    except (BenchError, MeasureError) as error:
+        failed.append(str(error))
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     for reason in failed:
         print(f"calibrate: {reason}", file=sys.stderr)
-    return 1 if any("vtune" in reason for reason in failed) else 0
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (BenchError, MeasureError) as error:
-        print(f"calibrate: {error}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(main())

@@ -1,4 +1,4 @@
-"""Cutoff, THD and integrated noise from ngspice results."""
+"""Cutoff, group delay, THD, integrated noise and averages from ngspice results."""
 
 import math
 from pathlib import Path
@@ -70,10 +70,11 @@ def cutoff_hz(freq, gain):
     return 10 ** (x0 + (-3.0103 - y0) * (x1 - x0) / (y1 - y0))
 
 
-def thd_db(time, signal, f0, periods, harmonics=9, points_per_period=512):
-    """THD of the last whole `periods` periods of f0 in a transient record, in dB.
+def thd_db(time, signal, f0, periods, harmonics=9, points_per_period=512, start=None):
+    """THD of `periods` whole periods of f0 in a transient record, in dB.
 
-    The record is resampled onto a uniform grid (ngspice steps are not uniform), so the
+    The window is the end of the record, or begins at `start` when that is given. The
+    record is resampled onto a uniform grid (ngspice steps are not uniform), so the
     window holds an exact number of periods and no leakage window is needed.
     """
     time = _increasing(time, "time")
@@ -88,7 +89,11 @@ def thd_db(time, signal, f0, periods, harmonics=9, points_per_period=512):
     count = int(periods * points_per_period)
     if (harmonics + 1) * periods >= count // 2:
         raise MeasureError("too few points per period for the harmonics asked")
-    grid = time[-1] - length + np.arange(count) * (length / count)
+    if start is None:
+        start = time[-1] - length
+    elif start < time[0] or start + length > time[-1] * (1 + 1e-12):
+        raise MeasureError(f"the window from {start:.4g} s for {length:.3g} s lies outside the record, {time[0]:.4g} to {time[-1]:.4g} s")
+    grid = start + np.arange(count) * (length / count)
     samples = np.interp(grid, time, signal)
     spectrum = np.abs(np.fft.rfft(samples - samples.mean()))
     fundamental = spectrum[periods]
@@ -96,6 +101,41 @@ def thd_db(time, signal, f0, periods, harmonics=9, points_per_period=512):
         raise MeasureError("no fundamental in the record")
     distortion = sum(spectrum[k * periods] ** 2 for k in range(2, harmonics + 1))
     return 10 * math.log10(max(distortion, 1e-300) / fundamental ** 2)
+
+
+def group_delay_s(freq, response):
+    """Group delay -d(phase)/d(omega) of a complex response, in seconds, at each frequency.
+
+    The phase is unwrapped, so the grid must be fine enough that the phase moves less
+    than 90 degrees between neighbours. A larger step means a garbled or too coarse
+    sweep, and is an error rather than a guess.
+    """
+    freq = _increasing(freq, "frequency")
+    response = np.asarray(response)
+    if response.shape != freq.shape or not np.iscomplexobj(response):
+        raise MeasureError("the response must be complex and match the frequencies")
+    if len(freq) < 3:
+        raise MeasureError("group delay needs at least three points")
+    if not np.all(np.isfinite(response)) or np.any(np.abs(response) == 0):
+        raise MeasureError("the response must be finite and nonzero")
+    steps = np.angle(response[1:] / response[:-1])
+    if np.max(np.abs(steps)) >= np.pi / 2:
+        raise MeasureError(f"the phase jumps {np.degrees(np.max(np.abs(steps))):.0f} degrees between points, too far to unwrap")
+    phase = np.unwrap(np.angle(response))
+    return -np.gradient(phase, 2 * np.pi * freq, edge_order=2)
+
+
+def group_delay_variation_s(freq, response, f_high):
+    """Peak-to-peak group delay from the lowest frequency up to f_high, in seconds."""
+    delay = group_delay_s(freq, response)
+    freq = np.asarray(freq, dtype=float)
+    if not freq[0] < f_high <= freq[-1] * (1 + 1e-9):
+        raise MeasureError(f"the sweep covers {freq[0]:.3g} to {freq[-1]:.3g} Hz, not up to {f_high:.3g} Hz")
+    inside = freq < f_high
+    if np.count_nonzero(inside) < 3:
+        raise MeasureError(f"fewer than three points below {f_high:.3g} Hz")
+    band = np.append(delay[inside], np.interp(f_high, freq, delay))
+    return float(np.max(band) - np.min(band))
 
 
 def integrated_noise(freq, density, f_low, f_high):
@@ -114,6 +154,22 @@ def integrated_noise(freq, density, f_low, f_high):
     band_freq = np.concatenate([[f_low], freq[inside], [f_high]])
     band_power = np.concatenate([[edges[0]], power[inside], [edges[1]]])
     return math.sqrt(float(trapezoid(band_power, band_freq)))
+
+
+def average(time, signal, start, stop):
+    """Time-weighted mean of a signal from start to stop, for records with a variable step."""
+    time = _increasing(time, "time")
+    signal = np.asarray(signal, dtype=float)
+    if signal.shape != time.shape or not np.all(np.isfinite(signal)):
+        raise MeasureError("the signal must be finite and match the times")
+    if not start < stop:
+        raise MeasureError(f"the interval {start:.4g} to {stop:.4g} s is empty")
+    if start < time[0] or stop > time[-1] * (1 + 1e-12):
+        raise MeasureError(f"the record covers {time[0]:.4g} to {time[-1]:.4g} s, not {start:.4g} to {stop:.4g} s")
+    inside = (time > start) & (time < stop)
+    span = np.concatenate([[start], time[inside], [stop]])
+    values = np.concatenate([[np.interp(start, time, signal)], signal[inside], [np.interp(stop, time, signal)]])
+    return float(trapezoid(values, span) / (stop - start))
 
 
 def worst(values):

@@ -5,10 +5,13 @@ Powtune is built from seven leaf cells drawn in xschem (xschem/CELL.sch, netlist
 ## Conventions
 
 - Supplies are `vdd` and `vss` on every cell that uses them. vdd is 1.62 to 1.98 V.
+- The schematic is the source of each cell. gm_cell, bias_gen and tune_gen are drawn by topology, with a text per group that gives the reasons for its sizes. tune_dac, cal_ladder, integrator and comparator are still symbols on a grid with a reason beside each device. `make netlists` writes the simulation netlists build/CELL.spice and the LVS netlists build/lvs/CELL.spice.
 - Port order is the order in the tables below, and xschem keeps it by the order of the pin symbols.
-- Every transistor has ad, as, pd and ps (the kit symbols' defaults do this).
-- Every internal net of a leaf cell carries an estimated wire load, a capacitor to vss named `CW<n>`, sized from the routing length we expect (about 0.1 fF/um, 1 fF minimum). The nets between cells get theirs in the hand-written levels.
-- No `m=` on a subcircuit of our own, and none on devices whose mismatch matters: repeat the instance.
+- Every transistor has ad, as, pd and ps (the kit symbols' defaults do this), in both netlists.
+- Repeated units are one symbol each. The parts of a split device carry all their names (M1A,M1B or M5A,M5B,M5C,M5D), and a series stack is an instance array whose inner nodes are a bus (MS1[1:4] runs from t1p through ms1[1:3] to t1n). The netlists name the devices M1A, M1B and MS1[1] to MS1[4].
+- Wire loads are capacitors to vss, sized from the routing length we expect (about 0.1 fF/um, 1 fF minimum). In the drawn cells they are parax_cap symbols with lvs_ignore=open, so the LVS netlists leave them out. They are named after their net in gm_cell and bias_gen (`CW_sp`) and `CW<n>` in tune_gen. In the other four cells they are still ideal capacitors (`CW<n>`, or `Cw_<net>` in tune_dac and cal_ladder), and both netlists are the same.
+- Every internal net carries a wire load, except the inner nodes of the series stacks in gm_cell, bias_gen and tune_gen. Of the ports, only outp and outn of gm_cell and vtune of tune_gen are loaded inside the cell. The bias and tune lines and the other nets between cells get theirs in the hand-written levels.
+- No `m=` on a subcircuit of our own, and none on devices whose mismatch matters: repeat the instance, which an instance array does.
 - Control lines from the search logic are full-swing sky130_fd_sc_hd levels and arrive in both polarities where a cell needs them (`name` and `name_b`).
 
 ## gm_cell
@@ -19,26 +22,28 @@ Positive transconductance: with inp above inn, differential current flows out of
 |---|---|
 | inp, inn | Signal input, common mode 0.45 V |
 | outp, outn | Signal output, common mode vcm |
-| cmp, cmn | CMFB triode gates, tied to outp and outn at the level above |
+| cmp, cmn | Gates of the triode sense stacks, tied to outp and outn at the level above |
 | vbp | Gate of the tail and injection sources (PMOS, source at vdd) |
-| vbpt | Gate of the two top sources, whose sources sit on the CMFB node below vdd |
 | vbpc | PMOS cascode gate |
 | vbn | NMOS sink gate |
 | vbnc | NMOS cascode gate |
-| vtn | Gate of the local R8 sink (NMOS unit, carries I_tune) |
-| vtp | Gate of the injection copies of the tune current (PMOS unit, carries I_tune/2 at each pair source) |
+| vbt | NMOS gate of the CMFB amplifier's tail and follower sinks, 2.5 uA per 10/4 unit |
+| vbs | NMOS gate of the sink of the triode sense current |
+| cmr | CMFB reference, the cm voltage that a cell's sense stacks give when its outputs sit at vcm (gate load only) |
+| vtn | Gate of the local R8 sink M8 (NMOS, 1.35 times the vtn diode of tune_gen, so it carries 1.35 I_tune) |
+| vtp | Gate of the tune-current copies M6 and M7 (PMOS, 0.675 I_tune into each pair source) |
 | vdd, vss | Supply |
 
 ## bias_gen
 
-The top sources of a gm_cell hang from the CMFB triode pair, so they see less gate drive than a source at vdd. bias_gen therefore gives them their own gate, vbpt, from a replica of the triode (gate at vcm) and a top source. A second replica adds a top source and the pair current of one cell side at half scale and makes vbn from their sum, so the sinks carry exactly what the cell needs for its outputs to sit at vcm.
+The CMFB amplifier of a gm_cell compares the voltage cm of its triode sense stacks with cmr. bias_gen makes cmr from two stacks equal to a cell's, with their gates at vcm, so cm equals cmr when the cell's outputs sit at vcm. The sense current comes from vbs, which a saturated stack with its gate at vcm sets, so the sense drop stays near a quarter of the triode's overdrive at every corner. vbt biases the amplifiers' tails and followers. vbn comes from a replica of one cell side held at the amplifier's balance, so the sinks carry the pair current plus the top current and the CMFB only has to correct mismatch.
 
 | Port | Function |
 |---|---|
 | ibias | 10 uA flowing into the pin from the chip's reference |
 | vcm | Common-mode reference from cal_ladder (gate load only) |
 | ibdac | 10 uA sourced out of the pin into tune_dac's reference |
-| vbp, vbpt, vbpc, vbn, vbnc | Bias lines of the seven gm_cells |
+| vbp, vbpc, vbn, vbnc, vbt, vbs, cmr | Bias lines of the seven gm_cells |
 | vdd, vss | Supply |
 
 ## tune_dac
@@ -50,7 +55,7 @@ I_tune = I_off + code·I_lsb, with I_off = 16 units and I_lsb = 1 unit of ibref/
 | ibref | Reference current flowing into the pin (10 uA) |
 | d0 ... d5 | Code bits, d5 the MSB |
 | d0_b ... d5_b | Their complements |
-| iout | Sinks I_tune from tune_gen; works from 0.5 V to vdd − 0.5 V |
+| iout | Sinks I_tune from tune_gen; holds its current from 0.3 V to vdd − 0.5 V |
 | vdd, vss | Supply |
 
 ## tune_gen
