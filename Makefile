@@ -3,7 +3,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/%.spice)
 LVS_NETLISTS := $(CELLS:%=build/lvs/%.spice)
 
-.PHONY: all setup netlists calibrate test cosim clean
+.PHONY: all setup netlists calibrate test cosim clean crossings
 
 all: netlists cosim
 
@@ -33,6 +33,11 @@ setup:
 # The calibration at typical, with its figures
 calibrate: setup all
 	signoff sim signoff/powtune.toml calibrate --corner tt --samples 0
+
+# The crossing corners that the locked corners leave out, run once before the corners close
+# (not part of the sign-off; records in build/crossings, summarised in doc/crossings.md)
+crossings: setup all
+	PYTHONPATH=python python3 -m powtune.crossings -j $$(nproc)
 
 # Measurement tests, then the whole sign-off of every configuration
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

@@ -19,13 +19,14 @@ vrefsrc vrefs 0 0.9
 rref2 vrefs vref 50
 itune itune 0 {4u + code*0.25u}
 rtune itune 0 20meg
-xbias ibias vcm ibdac vbp vbpc vbn vbnc vbt vbs cmr vdd 0 bias_gen
+xbias ibias vcm ibdac vbp vbpt vbpc vbn vbnc vbt vbs cmr vdd 0 bias_gen
 rdac ibdac 0 70k
 xtune itune vtn vtp vtune vdd 0 tune_gen
 xladder vref vcm vrp vrn vthp vthn 0 cal_ladder
 
 * bias and tune lines, wired past all seven cells as in the IP
 cw_vbp vbp 0 60f
+cw_vbpt vbpt 0 60f
 cw_vbt vbt 0 60f
 cw_vbs vbs 0 60f
 cw_cmr cmr 0 60f
@@ -42,7 +43,7 @@ vinn inns 0 0.45
 rinp inps inp 1k
 rinn inns inn 1k
 xfilter inp inn n1p n1n n2p n2n outp outn s1p s1n s2p s2n s3p s3n
-+ vbp vbpc vbn vbnc vbt vbs cmr vtn vtp vdd 0 filter
++ vbp vbpt vbpc vbn vbnc vbt vbs cmr vtn vtp vdd 0 filter
 cadcp outp 0 0.5p
 cadcn outn 0 0.5p
 
@@ -62,7 +63,7 @@ vlatchb latch_b 0 {vdd}
 * being balanced, leaves the common-mode loop alone.
 rmid gop gon 10k
 xcal vcm vrp vrn vthp vthn gop gon rsp rsn run run_b drive drive_b flip flip_b hold hold_b
-+ latch latch_b q vbp vbpc vbn vbnc vbt vbs cmr vtn vtp vdd 0 cal
++ latch latch_b q vbp vbpt vbpc vbn vbnc vbt vbs cmr vtn vtp vdd 0 cal
 
 * One probe pair a loop, from each node into its sense lines. The voltage run drives
 * both lines in phase, the current run injects into both nodes in phase.

@@ -15,7 +15,7 @@ rcm vcmref vcm 5k
 rdac ibdac 0 70k
 itune itune 0 {4u + code*0.25u}
 rtune itune 0 20meg
-xbias ibias vcm ibdac vbp vbpc vbn vbnc vbt vbs cmr vdd 0 bias_gen
+xbias ibias vcm ibdac vbp vbpt vbpc vbn vbnc vbt vbs cmr vdd 0 bias_gen
 xtune itune vtn vtp vtune vdd 0 tune_gen
 
 * sensor front end, 1 kOhm a side
@@ -25,7 +25,7 @@ rinp inps inp 1k
 rinn inns inn 1k
 
 xfilter inp inn n1p n1n n2p n2n outp outn n1p n1n n2p n2n outp outn
-+ vbp vbpc vbn vbnc vbt vbs cmr vtn vtp vdd 0 filter
++ vbp vbpt vbpc vbn vbnc vbt vbs cmr vtn vtp vdd 0 filter
 
 * ADC sampling load
 cadcp outp 0 0.5p

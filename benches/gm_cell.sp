@@ -12,7 +12,7 @@ rcm vcmref vcm 5k
 rdac ibdac 0 70k
 itune itune 0 4u
 rtune itune 0 20meg
-xbias ibias vcm ibdac vbp vbpc vbn vbnc vbt vbs cmr vdd 0 bias_gen
+xbias ibias vcm ibdac vbp vbpt vbpc vbn vbnc vbt vbs cmr vdd 0 bias_gen
 xtune itune vtn vtp vtune vdd 0 tune_gen
 
 * inputs from the previous cell's output resistance
@@ -22,12 +22,12 @@ rinp inps inp 1k
 rinn inns inn 1k
 
 * cell with its outputs held at vcm
-xdut inp inn outp outn outp outn vbp vbpc vbn vbnc vbt vbs cmr vtn vtp vdd 0 gm_cell
+xdut inp inn outp outn outp outn vbp vbpt vbpc vbn vbnc vbt vbs cmr vtn vtp vdd 0 gm_cell
 voutp outp 0 dc 0.45 ac 0
 voutn outn 0 dc 0.45 ac 0
 
 * the same cell with free outputs, loaded like node N1
-xfree inp inn freep freen freep freen vbp vbpc vbn vbnc vbt vbs cmr vtn vtp vdd 0 gm_cell
+xfree inp inn freep freen freep freen vbp vbpt vbpc vbn vbnc vbt vbs cmr vtn vtp vdd 0 gm_cell
 rfree freep freen 10k
 cfree freep freen 1.2p
 ipushp 0 freep dc 0

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reviewers who worked concrete cases through it by hand. A second reading of the plan added three cases (R-1 to R-3). The table keeps each finding with its failing case, its severity, what was done about it and what covers it now. "Pending" means the part that covers it is not built yet, and the item stands in signoff/pending.
+The plan was reviewed before any circuit was drawn, by reviewers who worked concrete cases through it by reading and arithmetic, with no circuit simulation. A second reading of the plan added three cases (R-1 to R-3). The first cut was then reviewed with simulations where the sign-off does not look (FC-1 to FC-12), and the revised plan was read again against short simulations (PR-1 to PR-5). The second cut answers both. The table keeps each finding with its failing case, its severity, what was done about it and what covers it now. "Pending" means the part that covers it is not built yet, and the item stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1

@@ -2,10 +2,10 @@
 
 .subckt cal vcm vrp vrn vthp vthn gop gon sp sn
 + run run_b drive drive_b flip flip_b hold hold_b latch latch_b q
-+ vbp vbpc vbn vbnc vbt vbs cmr vtn vtp vdd vss
++ vbp vbpt vbpc vbn vbnc vbt vbs cmr vtn vtp vdd vss
 
 * Replica, loaded by the integrator alone
-xreplica ginp ginn gop gon sp sn vbp vbpc vbn vbnc vbt vbs cmr vtn vtp vdd vss gm_cell
+xreplica ginp ginn gop gon sp sn vbp vbpt vbpc vbn vbnc vbt vbs cmr vtn vtp vdd vss gm_cell
 
 xintegrator vcm vrp vrn vthp vthn ginp ginn gop gon cp cn
 + run run_b drive drive_b flip flip_b hold hold_b vdd vss integrator

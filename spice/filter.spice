@@ -1,19 +1,19 @@
 * Third-order Bessel gm-C ladder: six transconductors on three floating MIM capacitors
 
 .subckt filter inp inn n1p n1n n2p n2n outp outn s1p s1n s2p s2n s3p s3n
-+ vbp vbpc vbn vbnc vbt vbs cmr vtn vtp vdd vss
++ vbp vbpt vbpc vbn vbnc vbt vbs cmr vtn vtp vdd vss
 
 * Source resistor and first shunt capacitor (node N1)
-xgin inp inn n1p n1n s1p s1n vbp vbpc vbn vbnc vbt vbs cmr vtn vtp vdd vss gm_cell
-xgrs n1n n1p n1p n1n s1p s1n vbp vbpc vbn vbnc vbt vbs cmr vtn vtp vdd vss gm_cell
+xgin inp inn n1p n1n s1p s1n vbp vbpt vbpc vbn vbnc vbt vbs cmr vtn vtp vdd vss gm_cell
+xgrs n1n n1p n1p n1n s1p s1n vbp vbpt vbpc vbn vbnc vbt vbs cmr vtn vtp vdd vss gm_cell
 
 * Gyrator for the series inductor (node N2)
-xg12 n2n n2p n1p n1n s1p s1n vbp vbpc vbn vbnc vbt vbs cmr vtn vtp vdd vss gm_cell
-xg21 n1p n1n n2p n2n s2p s2n vbp vbpc vbn vbnc vbt vbs cmr vtn vtp vdd vss gm_cell
-xg23 outn outp n2p n2n s2p s2n vbp vbpc vbn vbnc vbt vbs cmr vtn vtp vdd vss gm_cell
+xg12 n2n n2p n1p n1n s1p s1n vbp vbpt vbpc vbn vbnc vbt vbs cmr vtn vtp vdd vss gm_cell
+xg21 n1p n1n n2p n2n s2p s2n vbp vbpt vbpc vbn vbnc vbt vbs cmr vtn vtp vdd vss gm_cell
+xg23 outn outp n2p n2n s2p s2n vbp vbpt vbpc vbn vbnc vbt vbs cmr vtn vtp vdd vss gm_cell
 
 * Last shunt capacitor (node N3, the output)
-xg32 n2p n2n outp outn s3p s3n vbp vbpc vbn vbnc vbt vbs cmr vtn vtp vdd vss gm_cell
+xg32 n2p n2n outp outn s3p s3n vbp vbpt vbpc vbn vbnc vbt vbs cmr vtn vtp vdd vss gm_cell
 
 * Node capacitors as anti-parallel halves (N3 in quarters), trimmed so that each node's total,
 * cells' parasitics and CMFB capacitors included, follows the prototype's c1, l2 and c3 at the

@@ -5,7 +5,7 @@
 + vdd vss
 
 * Bias and references
-xbias ibias vcm ibdac vbp vbpc vbn vbnc vbt vbs cmr vdd vss bias_gen
+xbias ibias vcm ibdac vbp vbpt vbpc vbn vbnc vbt vbs cmr vdd vss bias_gen
 xladder vref vcm vrp vrn vthp vthn vss cal_ladder
 
 * Tune
@@ -14,12 +14,12 @@ xtune itune vtn vtp vtune vdd vss tune_gen
 
 * Signal path
 xfilter inp inn n1p n1n n2p n2n outp outn n1p n1n n2p n2n outp outn
-+ vbp vbpc vbn vbnc vbt vbs cmr vtn vtp vdd vss filter
++ vbp vbpt vbpc vbn vbnc vbt vbs cmr vtn vtp vdd vss filter
 
 * Calibration
 xcal vcm vrp vrn vthp vthn gop gon gop gon
 + run_a run_b drive_a drive_b flip_a flip_b hold_a hold_b latch_a latch_b q
-+ vbp vbpc vbn vbnc vbt vbs cmr vtn vtp vdd vss cal
++ vbp vbpt vbpc vbn vbnc vbt vbs cmr vtn vtp vdd vss cal
 
 * Logic boundary
 xio code0 code1 code2 code3 code4 code5 run drive flip hold latch cmp
@@ -29,6 +29,7 @@ xio code0 code1 code2 code3 code4 code5 run drive flip hold latch cmp
 
 * Wire loads: the bias and tune lines run past all seven cells
 cw_vbp vbp vss 60f
+cw_vbpt vbpt vss 60f
 cw_vbt vbt vss 60f
 cw_vbs vbs vss 60f
 cw_cmr cmr vss 60f

@@ -7,8 +7,8 @@ from powtune.cutoff_split import Ladder, header, network_cutoff, shares, split
 from powtune.measure import MeasureError
 from powtune.replica_mismatch import BenchError
 
-PORTS = "inp inn n1p n1n n2p n2n outp outn s1p s1n s2p s2n s3p s3n vbp vbpc vbn vbnc vbt vbs cmr vtn vtp vdd vss"
-BIAS = "vbp vbpc vbn vbnc vbt vbs cmr vtn vtp vdd vss gm_cell"
+PORTS = "inp inn n1p n1n n2p n2n outp outn s1p s1n s2p s2n s3p s3n vbp vbpt vbpc vbn vbnc vbt vbs cmr vtn vtp vdd vss"
+BIAS = "vbp vbpt vbpc vbn vbnc vbt vbs cmr vtn vtp vdd vss gm_cell"
 FILTER = f"""* ladder
 .subckt filter {PORTS}
 xgin inp inn n1p n1n s1p s1n {BIAS}

@@ -6,11 +6,11 @@ S {}
 E {}
 T {Bias lines from ibias, with the CMFB references and the sink replica} -420 -820 0 0 0.5 0.5 {}
 T {Reference} -120 -680 0 0 0.35 0.35 {}
-T {MR1 (10/2) takes the 10 uA of ibias, and MR2 (40/2, nf 4) puts
-four times that into the vbp diode MP1 (320/2, nf 8), the unit of
+T {MR1 (10/2) takes the 10 uA of ibias, and MR2 (30/2, nf 3) puts
+three times that into the vbp diode MP1 (240/2, nf 6), the unit of
 every PMOS source. The 2 um injection sources of seven cells load
 vbp with about 90 pF, and a 10 uA diode took 9 us to settle after
-power-up, so the diode runs at 40 uA. MP2 (80/2) sends 10 uA out
+power-up, so the diode runs at 30 uA. MP2 (80/2) sends 10 uA out
 of ibdac as the reference of the tune DAC.} -120 -635 0 0 0.25 0.25 {}
 T {Cascode gates} 700 -680 0 0 0.35 0.35 {}
 T {MR3 drives 10 uA into the small diode MP3 (0.6/0.5), which holds vbpc
@@ -22,7 +22,7 @@ T {MP5 drives 10 uA into MNT (40/4, nf 8), eight
 5 um units, so vbt gives 1.25 uA to each 5/4
 unit in the cells.} 1600 -635 0 0 0.25 0.25 {}
 T {Sense current} 1540 580 0 0 0.35 0.35 {}
-T {MRS, 28 devices of 2.5/0.15 in
+T {MRS, 14 devices of 2.5/0.15 in
 series with their gates at vcm,
 runs saturated into the diode
 MNS (4/8), which sets vbs. Its
@@ -37,15 +37,38 @@ when its outputs sit at vcm.} 1990 625 0 0 0.25 0.25 {}
 T {Sink replica} 2690 580 0 0 0.35 0.35 {}
 T {Half of one cell side, built from single instances of the cell's own devices and held at the
 balance of its CMFB amplifier. MT6A (one injection source) and MT6C (one tail quarter) feed
-MT9 (one pair half, gate at vcm) and the folding node rfold. MQF and MQS follow cmr, MQA
-and MQN copy MA and MTA, and MQL copies the load ML2. MQT is one top-source half (ratio 5),
-so the replica's top current is half a cell side's at balance. MT5 and MT7, one half each of
-the top and NMOS cascodes, lead into vbn, which the sink copy MT8 (one sink half) takes as its
-gate. The sinks of a cell then carry the pair current plus the top current that the amplifier
-gives at balance, and the CMFB corrects only mismatch. The six replica nodes carry 3 fF wire
-loads. The bias lines are loaded in the level above.} 2690 625 0 0 0.25 0.25 {}
-N -120 -420 3750 -420 {lab=vdd}
-N -120 520 3750 520 {lab=vss}
+MT9 (one pair half, gate at vcm) and the folding node rfold. MQF (16/1) and MQS (5/4)
+copy MF2 and MF4 and follow cmr, and MQA (20/1) and MQN copy MA and MTA. MQA's 6.25 uA goes
+into the diode MQL (one 2.5/0.35 finger), whose gate ptr drives MQT, one top-source half
+(ratio 5), so the replica's top current is half a cell side's at balance. MT5 and MT7, one
+half each of the top and NMOS cascodes, lead into vbn, which the sink copy MT8 (one sink
+half) takes as its gate. The sinks of a cell then carry the pair current plus the top
+current at balance, and the CMFB corrects only mismatch. The six replica nodes carry 3 fF
+wire loads. The bias lines are loaded in the level above.} 2690 625 0 0 0.25 0.25 {}
+T {Top-source reference} 4000 580 0 0 0.35 0.35 {}
+T {MQX (5/0.35, nf 2) is the diode of vbpt,
+where the RL of every cell returns. Its
+two 2.5 um fingers copy two top-source
+fingers. It is fed through MQY (40/1,
+nf 2), two copies of MA with the gate on
+rfb, from MQZ (50/4, nf 10), ten 5 um
+units on vbt, 12.5 uA. The stack is one
+side of a cell's CMFB amplifier twice
+over, so vbpt sits at the top sources'
+gate voltage for 6.25 uA a finger and
+follows the current the amplifier tail
+really gives, also when that tail runs
+short of headroom at slow.
+The replica keeps its own diode on ptr,
+which vbpt does not load. At power-up
+the cells' pt nodes sit at vdd, and
+their RL currents would lift a shared
+node, cut the replica's top copy and
+with it vbn, and the IP would latch
+with its top sources off. rty and vbpt
+carry 3 fF wire loads here.} 4000 625 0 0 0.25 0.25 {}
+N -120 -420 4150 -420 {lab=vdd}
+N -120 520 4150 520 {lab=vss}
 N 0 420 0 450 {}
 N 0 450 0 520 {lab=vss}
 N 250 420 250 450 {}
@@ -95,8 +118,8 @@ N 1390 420 1410 420 {}
 N 1410 330 1410 420 {}
 N 1350 330 1410 330 {}
 N 1350 0 1410 0 {lab=vbt}
-N 1650 -390 1650 -370 {lab=vdd,mrs[1:27]}
-N 1650 -310 1650 -290 {lab=mrs[1:27],vbs}
+N 1650 -390 1650 -370 {lab=vdd,mrs[1:13]}
+N 1650 -310 1650 -290 {lab=mrs[1:13],vbs}
 N 1590 -340 1610 -340 {lab=vcm}
 N 1650 -340 1710 -340 {lab=vdd}
 N 1650 420 1650 450 {}
@@ -169,21 +192,37 @@ N 3090 -280 3150 -280 {}
 N 3340 -120 3400 -120 {}
 N 3340 240 3400 240 {}
 N 3590 240 3650 240 {}
+N 4020 -420 4020 -370 {lab=vdd}
+N 4020 -370 4020 -340 {}
+N 3960 -340 3980 -340 {lab=vbpt}
+N 3960 -340 3960 -260 {lab=vbpt}
+N 3960 -260 4020 -260 {lab=vbpt}
+N 4020 -310 4020 30 {lab=vbpt}
+N 4020 90 4020 390 {lab=rty}
+N 4020 60 4080 60 {lab=vss}
+N 3960 60 3980 60 {lab=rfb}
+N 3960 240 4020 240 {lab=rty}
+N 4020 -30 4080 -30 {lab=vbpt}
+N 4020 420 4020 450 {}
+N 4020 450 4020 520 {lab=vss}
+N 3960 420 3980 420 {lab=vbt}
+N 3960 -100 4020 -100 {lab=vbpt}
 C {ipin.sym} -420 -320 0 0 {name=p1 lab=ibias}
 C {ipin.sym} -420 -280 0 0 {name=p2 lab=vcm}
 C {opin.sym} -420 -240 0 0 {name=p3 lab=ibdac}
 C {opin.sym} -420 -200 0 0 {name=p4 lab=vbp}
-C {opin.sym} -420 -160 0 0 {name=p5 lab=vbpc}
-C {opin.sym} -420 -120 0 0 {name=p6 lab=vbn}
-C {opin.sym} -420 -80 0 0 {name=p7 lab=vbnc}
-C {opin.sym} -420 -40 0 0 {name=p8 lab=vbt}
-C {opin.sym} -420 0 0 0 {name=p9 lab=vbs}
-C {opin.sym} -420 40 0 0 {name=p10 lab=cmr}
-C {iopin.sym} -420 80 0 0 {name=p11 lab=vdd}
-C {iopin.sym} -420 120 0 0 {name=p12 lab=vss}
+C {opin.sym} -420 -160 0 0 {name=p5 lab=vbpt}
+C {opin.sym} -420 -120 0 0 {name=p6 lab=vbpc}
+C {opin.sym} -420 -80 0 0 {name=p7 lab=vbn}
+C {opin.sym} -420 -40 0 0 {name=p8 lab=vbnc}
+C {opin.sym} -420 0 0 0 {name=p9 lab=vbt}
+C {opin.sym} -420 40 0 0 {name=p10 lab=vbs}
+C {opin.sym} -420 80 0 0 {name=p11 lab=cmr}
+C {iopin.sym} -420 120 0 0 {name=p12 lab=vdd}
+C {iopin.sym} -420 160 0 0 {name=p13 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 20 420 0 1 {name=MR1 W=10 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 230 420 0 0 {name=MR2 W=40 L=2 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 270 -340 0 1 {name=MP1 W=320 L=2 nf=8 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 230 420 0 0 {name=MR2 W=30 L=2 nf=3 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 270 -340 0 1 {name=MP1 W=240 L=2 nf=6 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 480 -340 0 0 {name=MP2 W=80 L=2 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 780 -340 0 0 {name=MP3 W=0.6 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 780 420 0 0 {name=MR3 W=10 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -191,17 +230,20 @@ C {sky130_fd_pr/pfet_01v8.sym} 1030 -340 0 0 {name=MP4 W=80 L=2 nf=2 mult=1 mode
 C {sky130_fd_pr/pfet_01v8.sym} 1330 -340 0 0 {name=MP5 W=80 L=2 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1370 420 0 1 {name=MNT W=40 L=4 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1070 420 0 1 {name=MN1 W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1630 -340 0 0 {name=MRS[1:28] W=2.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1630 -340 0 0 {name=MRS[1:14] W=2.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1670 420 0 1 {name=MNS W=4 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 2030 -340 0 0 {name=MRA[1:10] W=2.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 2370 -340 0 1 {name=MRB[1:10] W=2.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 2180 420 0 0 {name=MNR W=4 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 4000 -340 0 0 {name=MQX W=5 L=0.35 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4000 60 0 0 {name=MQY W=40 L=1 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4000 420 0 0 {name=MQZ W=50 L=4 nf=10 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 2730 -340 0 0 {name=MT6A W=162 L=2 nf=3 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 2970 -340 0 1 {name=MT6C W=108 L=2 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 2830 -160 0 0 {name=MT9 W=180 L=0.15 nf=18 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 3630 -100 0 0 {name=MQF W=4 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3630 -100 0 0 {name=MQF W=16 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 3630 420 0 0 {name=MQS W=5 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 3420 60 0 1 {name=MQA W=20 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3420 60 0 1 {name=MQA W=20 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 3380 420 0 0 {name=MQN W=25 L=4 nf=5 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 3380 -340 0 0 {name=MQL W=2.5 L=0.35 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 3170 -340 0 1 {name=MQT W=12.5 L=0.35 nf=5 mult=1 model=pfet_01v8 spiceprefix=X}
@@ -211,6 +253,8 @@ C {sky130_fd_pr/nfet_01v8.sym} 3130 420 0 0 {name=MT8 W=135 L=2 nf=5 mult=1 mode
 C {parax_cap.sym} 2790 110 0 0 {name=CW_rfold gnd=vss value=3f m=1 lvs_ignore=open}
 C {parax_cap.sym} 3090 -270 0 0 {name=CW_rtop gnd=vss value=3f m=1 lvs_ignore=open}
 C {parax_cap.sym} 3340 -110 0 0 {name=CW_ptr gnd=vss value=3f m=1 lvs_ignore=open}
+C {parax_cap.sym} 3960 250 0 0 {name=CW_rty gnd=vss value=3f m=1 lvs_ignore=open}
+C {parax_cap.sym} 3960 -90 0 0 {name=CW_vbpt gnd=vss value=3f m=1 lvs_ignore=open}
 C {parax_cap.sym} 2880 -230 0 0 {name=CW_rsp gnd=vss value=3f m=1 lvs_ignore=open}
 C {parax_cap.sym} 3590 250 0 0 {name=CW_rfb gnd=vss value=3f m=1 lvs_ignore=open}
 C {parax_cap.sym} 3340 250 0 0 {name=CW_rta gnd=vss value=3f m=1 lvs_ignore=open}
@@ -225,8 +269,8 @@ C {lab_pin.sym} 990 -340 0 0 {name=l8 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1110 0 0 1 {name=l9 sig_type=std_logic lab=vbnc}
 C {lab_pin.sym} 1290 -340 0 0 {name=l10 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1410 0 0 1 {name=l11 sig_type=std_logic lab=vbt}
-C {lab_pin.sym} 1650 -390 0 0 {name=l12 sig_type=std_logic lab=vdd,mrs[1:27]}
-C {lab_pin.sym} 1650 -290 0 0 {name=l13 sig_type=std_logic lab=mrs[1:27],vbs}
+C {lab_pin.sym} 1650 -390 0 0 {name=l12 sig_type=std_logic lab=vdd,mrs[1:13]}
+C {lab_pin.sym} 1650 -290 0 0 {name=l13 sig_type=std_logic lab=mrs[1:13],vbs}
 C {lab_pin.sym} 1590 -340 0 0 {name=l14 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 1710 -340 0 1 {name=l15 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1650 -100 0 1 {name=l16 sig_type=std_logic lab=vbs}
@@ -260,3 +304,8 @@ C {lab_pin.sym} 3090 -280 0 0 {name=l43 sig_type=std_logic lab=rtop}
 C {lab_pin.sym} 3340 -120 0 0 {name=l44 sig_type=std_logic lab=ptr}
 C {lab_pin.sym} 3340 240 0 0 {name=l45 sig_type=std_logic lab=rta}
 C {lab_pin.sym} 3590 240 0 0 {name=l46 sig_type=std_logic lab=rfb}
+C {lab_pin.sym} 4080 -30 0 1 {name=l47 sig_type=std_logic lab=vbpt}
+C {lab_pin.sym} 3960 420 0 0 {name=l48 sig_type=std_logic lab=vbt}
+C {lab_pin.sym} 4080 60 0 1 {name=l49 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3960 60 0 0 {name=l50 sig_type=std_logic lab=rfb}
+C {lab_pin.sym} 3960 240 0 0 {name=l51 sig_type=std_logic lab=rty}

@@ -37,22 +37,40 @@ T {M15 and M16 are two 12.5/0.35 halves a side
 (nf 5, 2.5 um fingers) with their gates on pt.
 They carry 62.5 uA a side, which the THD at the
 highest codes needs, and are short and narrow
-to keep pt fast inside the common-mode loop.
+to keep their gate capacitance off pt. At
+balance pt sits at vbpt, where the diode MQX
+in bias_gen (2.5/0.35 fingers at 6.25 uA) sets
+the current of each finger.
 The cascodes M17 and M18 are two 27/0.5 halves
 a side. The halves let the replica in bias_gen
-use one. CC1 and CC2, 19x19 MIM (0.72 pF) from
-each output to vss, put the crossover of the
-common-mode loop below the pt pole at slow.} 1960 1285 0 0 0.25 0.25 {}
+use one.} 1960 1285 0 0 0.25 0.25 {}
 T {Common-mode feedback} 2640 1240 0 0 0.35 0.35 {}
 T {The triode stacks MC1 (gates on cmp) and MC2 (gates on cmn) run from vdd to cm, ten
-2.5/0.15 devices each. They are stacked for area, as one short device would mismatch
-by 7 mV. MC3 (4/8) sinks the sense current from vbs, which tracks the triode overdrive,
-so the sense drop is about a quarter of the overdrive at every corner.
-The followers MF1 (cm) and MF2 (cmr), 4/1 over 5/4 sinks on vbt at 1.25 uA, shift both
-down to where an NMOS pair works. The pair MA and MB (20/0.5) has a 12.5 uA tail, MTA
-and MTB (25/4, nf 5), five 5 um units of 1.25 uA each on vbt. The diode loads ML1 (pd)
-and ML2 (pt) are single 2.5/0.35 fingers, so ML2 and the top sources of a side form
-one mirror of equal fingers (ratio 10).} 2640 1285 0 0 0.25 0.25 {}
+2.5/0.15 devices each. They are stacked for area, as one short device would mismatch by
+7 mV. MC3 (4/8) sinks the sense current from vbs, which tracks the triode overdrive, so
+the sense drop is about a quarter of the overdrive at every corner.
+The followers MF1 (cm) and MF2 (cmr) run at 1.25 uA on MF3 and MF4 (5/4, one 5 um unit
+on vbt) and shift both down to where an NMOS pair works. The sense nodes sit only
+about 50 mV under vdd, so the followers (16/1) and the pair MA and MB (20/1) are wide and
+short. In weak inversion their gate-source voltage is low, and the tails keep their
+headroom at slow. The pair's transconductance is set by RDEG (0.35/87, about 85 kOhm)
+between the sources taa and tab of the two halves rather than by its length. It comes to
+about 20 uS, so the loop's crossover stays at 4 to 7 MHz. Each half has its own tail, MTA
+and MTB (25/4, nf 5, five 5 um units on vbt, 6.25 uA). The load mirror ML1 (diode on pd)
+and ML2 is 40/2. It is long for matching, because its mismatch is an input offset, and
+wide so that pd sits at the top sources' gate voltage and the two drains see the same
+voltage at balance, which keeps the systematic offset out.
+The amplifier's output pt is a high-impedance node. A diode load there would pass the
+whole top current through a one-finger mirror, whose mismatch would move the output common
+mode. RL (0.35/60) ties pt to vbpt, the top-source reference from bias_gen, and sets the
+loop's DC gain to about 46 dB (10 mV per uA of imbalance at fast), so that the three
+cells on node N1 do not fight over their own offsets. RZ (0.35/20) and CZ form the lag
+network, with its zero near 1.3 MHz. CZ is the gate of MCZ (80/15, nf 4, about 6 pF),
+whose drain, source and well are on vdd. A PMOS gate is used because it is about two and a
+half times as dense as MIM.
+CC1 and CC2, drawn at the outputs, are 19x19 MIM (0.72 pF) from each output to vss. They
+are the common-mode load that, with RZ and MCZ, sets the crossover of each node's
+common-mode loop, and the filter's trim counts them in its node capacitances.} 2640 1285 0 0 0.25 0.25 {}
 T {Folded cascode} -60 1440 0 0 0.35 0.35 {}
 T {Sinks M9 and M10 in two 135/2 halves (nf 5), half the area of
 the first cut, because their gate-drain and junction capacitance
@@ -60,16 +78,17 @@ set most of the cell delay. The cascodes M11 and M12 are two
 40/0.75 halves (nf 2) a side, so that the replica in bias_gen can
 use one. 0.75 um is a compromise between delay and output
 resistance.} -60 1485 0 0 0.25 0.25 {}
-T {Wire loads} -420 400 0 0 0.35 0.35 {}
+T {Wire loads} -420 440 0 0 0.35 0.35 {}
 T {Estimated from the routing we expect,
 and drawn as parax_cap, which the LVS
 netlist leaves out. Pair sources, g and
 outputs 13 fF, A and the folding nodes
-10 fF, up, un and cm 4 fF, pt 5 fF, and
-2 fF on the string taps, r8 and the
-other CMFB nodes. The nodes inside the
-stacks carry none. The bias and tune
-lines are loaded in the level above.} -420 445 0 0 0.25 0.25 {}
+10 fF, up, un and cm 4 fF, pt 5 fF, cz
+3 fF, and 2 fF on the string taps, r8
+and the other CMFB nodes. The nodes
+inside the stacks carry none. The bias
+and tune lines are loaded in the level
+above.} -420 485 0 0 0.25 0.25 {}
 N -60 -400 3900 -400 {lab=vdd}
 N -60 1180 3900 1180 {lab=vss}
 N 20 -350 20 -320 {}
@@ -242,26 +261,28 @@ N 3100 700 3260 700 {lab=fa}
 N 3640 700 3800 700 {lab=fb}
 N 3300 700 3360 700 {lab=vss}
 N 3540 700 3600 700 {lab=vss}
-N 3300 730 3300 760 {lab=ta}
-N 3300 760 3600 760 {lab=ta}
-N 3600 730 3600 760 {lab=ta}
-N 3450 760 3450 1010 {lab=ta}
-N 3390 1040 3410 1040 {lab=vbt}
-N 3450 1040 3450 1070 {}
-N 3450 1070 3450 1180 {lab=vss}
 N 3300 -350 3300 -320 {}
 N 3300 -400 3300 -350 {lab=vdd}
 N 3600 -350 3600 -320 {}
 N 3600 -400 3600 -350 {lab=vdd}
-N 3240 -320 3260 -320 {lab=pt}
-N 3240 -320 3240 -260 {lab=pt}
-N 3240 -260 3300 -260 {lab=pt}
-N 3640 -320 3660 -320 {lab=pd}
-N 3660 -320 3660 -260 {lab=pd}
-N 3600 -260 3660 -260 {lab=pd}
 N 3300 -290 3300 670 {lab=pt}
 N 3600 -290 3600 670 {lab=pd}
 N 3240 0 3300 0 {lab=pt}
+N 3340 -320 3520 -320 {lab=pd}
+N 3520 -320 3560 -320 {lab=pd}
+N 3520 -320 3520 -260 {lab=pd}
+N 3520 -260 3600 -260 {lab=pd}
+N 3300 -160 3440 -160 {lab=pt}
+N 3440 -240 3440 -220 {lab=vbpt}
+N 3400 -190 3420 -190 {lab=vss}
+N 3300 -60 3440 -60 {lab=pt}
+N 3400 -30 3420 -30 {lab=vss}
+N 3440 0 3440 80 {lab=cz}
+N 3440 80 3460 80 {lab=cz}
+N 3500 50 3500 80 {lab=vdd}
+N 3500 80 3500 110 {lab=vdd}
+N 3500 110 3500 140 {lab=vdd}
+N 3360 40 3440 40 {lab=cz}
 N 190 280 250 280 {}
 N 1150 280 1250 280 {}
 N 640 -250 700 -250 {}
@@ -277,8 +298,22 @@ N 3240 120 3300 120 {}
 N 3600 120 3660 120 {}
 N 3040 560 3100 560 {}
 N 3800 560 3860 560 {}
-N 3450 880 3510 880 {}
 N 1600 -150 1660 -150 {}
+N 3300 730 3300 1010 {lab=taa}
+N 3600 730 3600 1010 {lab=tab}
+N 3240 1040 3260 1040 {lab=vbt}
+N 3640 1040 3660 1040 {lab=vbt}
+N 3300 1040 3300 1070 {}
+N 3300 1070 3300 1180 {lab=vss}
+N 3600 1040 3600 1070 {}
+N 3600 1070 3600 1180 {lab=vss}
+N 3300 820 3450 820 {lab=taa}
+N 3450 820 3450 850 {lab=taa}
+N 3450 910 3450 940 {lab=tab}
+N 3450 940 3600 940 {lab=tab}
+N 3410 880 3430 880 {lab=vss}
+N 3240 900 3300 900 {lab=taa}
+N 3600 900 3660 900 {lab=tab}
 C {ipin.sym} -420 -320 0 0 {name=p1 lab=inp}
 C {ipin.sym} -420 -280 0 0 {name=p2 lab=inn}
 C {opin.sym} -420 -240 0 0 {name=p3 lab=outp}
@@ -286,16 +321,17 @@ C {opin.sym} -420 -200 0 0 {name=p4 lab=outn}
 C {ipin.sym} -420 -160 0 0 {name=p5 lab=cmp}
 C {ipin.sym} -420 -120 0 0 {name=p6 lab=cmn}
 C {ipin.sym} -420 -80 0 0 {name=p7 lab=vbp}
-C {ipin.sym} -420 -40 0 0 {name=p8 lab=vbpc}
-C {ipin.sym} -420 0 0 0 {name=p9 lab=vbn}
-C {ipin.sym} -420 40 0 0 {name=p10 lab=vbnc}
-C {ipin.sym} -420 80 0 0 {name=p11 lab=vbt}
-C {ipin.sym} -420 120 0 0 {name=p12 lab=vbs}
-C {ipin.sym} -420 160 0 0 {name=p13 lab=cmr}
-C {ipin.sym} -420 200 0 0 {name=p14 lab=vtn}
-C {ipin.sym} -420 240 0 0 {name=p15 lab=vtp}
-C {iopin.sym} -420 280 0 0 {name=p16 lab=vdd}
-C {iopin.sym} -420 320 0 0 {name=p17 lab=vss}
+C {ipin.sym} -420 -40 0 0 {name=p8 lab=vbpt}
+C {ipin.sym} -420 0 0 0 {name=p9 lab=vbpc}
+C {ipin.sym} -420 40 0 0 {name=p10 lab=vbn}
+C {ipin.sym} -420 80 0 0 {name=p11 lab=vbnc}
+C {ipin.sym} -420 120 0 0 {name=p12 lab=vbt}
+C {ipin.sym} -420 160 0 0 {name=p13 lab=vbs}
+C {ipin.sym} -420 200 0 0 {name=p14 lab=cmr}
+C {ipin.sym} -420 240 0 0 {name=p15 lab=vtn}
+C {ipin.sym} -420 280 0 0 {name=p16 lab=vtp}
+C {iopin.sym} -420 320 0 0 {name=p17 lab=vdd}
+C {iopin.sym} -420 360 0 0 {name=p18 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 380 840 0 0 {name=M1A,M1B W=180 L=0.15 nf=18 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1020 840 0 1 {name=M2A,M2B W=180 L=0.15 nf=18 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -320 0 0 {name=M3A,M3B W=162 L=2 nf=3 mult=1 model=pfet_01v8 spiceprefix=X}
@@ -334,15 +370,17 @@ C {sky130_fd_pr/pfet_01v8.sym} 2420 -180 0 1 {name=M18A,M18B W=27 L=0.5 nf=1 mul
 C {sky130_fd_pr/pfet_01v8.sym} 2600 -320 0 0 {name=MC1[1:10] W=2.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 3000 -320 0 1 {name=MC2[1:10] W=2.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 2780 1040 0 0 {name=MC3 W=4 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 3080 400 0 0 {name=MF1 W=4 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 3820 400 0 1 {name=MF2 W=4 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3080 400 0 0 {name=MF1 W=16 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3820 400 0 1 {name=MF2 W=16 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 3080 1040 0 0 {name=MF3 W=5 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 3820 1040 0 1 {name=MF4 W=5 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 3280 700 0 0 {name=MA W=20 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 3620 700 0 1 {name=MB W=20 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 3430 1040 0 0 {name=MTA,MTB W=25 L=4 nf=5 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 3620 -320 0 1 {name=ML1 W=2.5 L=0.35 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 3280 -320 0 0 {name=ML2 W=2.5 L=0.35 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3280 700 0 0 {name=MA W=20 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3620 700 0 1 {name=MB W=20 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3580 -320 0 0 {name=ML1 W=40 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3320 -320 0 1 {name=ML2 W=40 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 3440 -190 0 0 {name=RL W=0.35 L=60 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 3440 -30 0 0 {name=RZ W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 3480 80 0 0 {name=MCZ W=80 L=15 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 60 0 0 {name=CC1 W=19 L=19 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 60 0 0 {name=CC2 W=19 L=19 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {parax_cap.sym} 190 290 0 0 {name=CW_sp gnd=vss value=13f m=1 lvs_ignore=open}
@@ -359,8 +397,8 @@ C {parax_cap.sym} 2860 210 0 0 {name=CW_cm gnd=vss value=4f m=1 lvs_ignore=open}
 C {parax_cap.sym} 3240 130 0 0 {name=CW_pt gnd=vss value=5f m=1 lvs_ignore=open}
 C {parax_cap.sym} 3040 570 0 0 {name=CW_fa gnd=vss value=2f m=1 lvs_ignore=open}
 C {parax_cap.sym} 3830 570 0 0 {name=CW_fb gnd=vss value=2f m=1 lvs_ignore=open}
-C {parax_cap.sym} 3480 890 0 0 {name=CW_ta gnd=vss value=2f m=1 lvs_ignore=open}
 C {parax_cap.sym} 3630 130 0 0 {name=CW_pd gnd=vss value=2f m=1 lvs_ignore=open}
+C {parax_cap.sym} 3390 50 0 0 {name=CW_cz gnd=vss value=3f m=1 lvs_ignore=open}
 C {parax_cap.sym} 430 -30 0 0 {name=CW_t1p gnd=vss value=2f m=1 lvs_ignore=open}
 C {parax_cap.sym} 430 130 0 0 {name=CW_t2p gnd=vss value=2f m=1 lvs_ignore=open}
 C {parax_cap.sym} 430 290 0 0 {name=CW_t3p gnd=vss value=2f m=1 lvs_ignore=open}
@@ -462,7 +500,6 @@ C {lab_pin.sym} 3040 1040 0 0 {name=l87 sig_type=std_logic lab=vbt}
 C {lab_pin.sym} 3860 1040 0 1 {name=l88 sig_type=std_logic lab=vbt}
 C {lab_pin.sym} 3360 700 0 1 {name=l89 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3540 700 0 0 {name=l90 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 3390 1040 0 0 {name=l91 sig_type=std_logic lab=vbt}
 C {lab_pin.sym} 3240 0 0 0 {name=l92 sig_type=std_logic lab=pt}
 C {lab_pin.sym} 190 280 0 0 {name=l93 sig_type=std_logic lab=sp}
 C {lab_pin.sym} 1250 280 0 1 {name=l94 sig_type=std_logic lab=sn}
@@ -477,4 +514,18 @@ C {lab_pin.sym} 2300 -90 0 0 {name=l102 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 3660 120 0 1 {name=l103 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 3040 560 0 0 {name=l104 sig_type=std_logic lab=fa}
 C {lab_pin.sym} 3860 560 0 1 {name=l105 sig_type=std_logic lab=fb}
-C {lab_pin.sym} 3510 880 0 1 {name=l106 sig_type=std_logic lab=ta}
+C {lab_pin.sym} 3440 -240 0 0 {name=l107 sig_type=std_logic lab=vbpt}
+C {lab_pin.sym} 3400 -190 0 0 {name=l108 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3400 -30 0 0 {name=l109 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3500 140 0 0 {name=l110 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3360 40 0 0 {name=l111 sig_type=std_logic lab=cz}
+C {sky130_fd_pr/nfet_01v8.sym} 3280 1040 0 0 {name=MTA W=25 L=4 nf=5 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3620 1040 0 1 {name=MTB W=25 L=4 nf=5 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 3450 880 0 0 {name=RDEG W=0.35 L=87 model=res_high_po spiceprefix=X mult=1}
+C {parax_cap.sym} 3270 910 0 0 {name=CW_taa gnd=vss value=2f m=1 lvs_ignore=open}
+C {parax_cap.sym} 3630 910 0 0 {name=CW_tab gnd=vss value=2f m=1 lvs_ignore=open}
+C {lab_pin.sym} 3240 1040 0 0 {name=l91 sig_type=std_logic lab=vbt}
+C {lab_pin.sym} 3660 1040 0 1 {name=l106 sig_type=std_logic lab=vbt}
+C {lab_pin.sym} 3410 880 0 0 {name=l112 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3240 900 0 0 {name=l113 sig_type=std_logic lab=taa}
+C {lab_pin.sym} 3660 900 0 1 {name=l114 sig_type=std_logic lab=tab}

@@ -29,7 +29,9 @@ STOP = 26e-6
 DELAY_BAND_HZ = 3e6
 START_CODE = 32
 PLATES = ("xip.xcal.xintegrator.top", "xip.xcal.xintegrator.bot")
-BIAS_LINES = ("xip.vbn", "xip.vbt", "xip.vbs", "xip.cmr")
+# vbs and cmr are left out: every cell's sense and bias_gen's reference move together on them,
+# so their kicks at each window cancel in the common-mode loops.
+BIAS_LINES = ("xip.vbn", "xip.vbt", "xip.vbpt", "xip.vbp")
 BIAS_PROBES = " ".join(f"v({line})" for line in BIAS_LINES)
 COMMON_MODES = [("xip.xcal.ginp", "xip.xcal.ginn"), ("xip.n1p", "xip.n1n"), ("xip.n2p", "xip.n2n"), ("outp", "outn")]
 COMMON_MODE_PROBES = " ".join(f"(v({positive})+v({negative}))/2" for positive, negative in COMMON_MODES)

@@ -26,6 +26,11 @@ BENCHES = ["gm_cell", "tune_dac", "cal_ladder", "comparator", "integrator", "cmf
 DUTIES = "0.45,0.55"
 DUTY_SAMPLES = 20
 
+# The decks read the upper levels from the tree while each run goes on, so an edit there
+# during the runs would mix two designs in one record.
+INPUTS = ["spice/*.spice", "benches/*", "xschem/*.sch", "rtl/*", "python/powtune/*.py", "signoff/*.toml",
+          "build/*.spice", "build/*.so"]
+
 
 def configuration():
     """The locked configuration plus the crossing corners, as TOML text."""
@@ -46,6 +51,20 @@ def runs(config, out, benches, corners, cores, duty):
                                   "--samples", str(DUTY_SAMPLES), "--at", f"duty={DUTIES}",
                                   "-j", str(cores), "--out", str(out / "duty")]))
     return commands
+
+
+def fingerprint():
+    files = {}
+    for pattern in INPUTS:
+        for path in ROOT.glob(pattern):
+            if path.is_file():
+                status = path.stat()
+                files[str(path.relative_to(ROOT))] = (status.st_size, status.st_mtime_ns)
+    return files
+
+
+def changed(before, after):
+    return sorted(name for name in before.keys() | after.keys() if before.get(name) != after.get(name))
 
 
 def record(name, command, out):
@@ -84,7 +103,16 @@ def main():
             return 0
         out.mkdir(parents=True, exist_ok=True)
         (out / "crossings.toml").write_text(configuration())
-        broken = [name for name, command in commands if not record(name, command, out)]
+        broken = []
+        for name, command in commands:
+            before = fingerprint()
+            if not record(name, command, out):
+                broken.append(name)
+            edited = changed(before, fingerprint())
+            if edited:
+                print(f"crossings: {', '.join(edited)} changed during the {name} run", file=sys.stderr)
+                if name not in broken:
+                    broken.append(name)
 
     if broken:
         print(f"crossings: no figures from {', '.join(broken)}; see {out}", file=sys.stderr)

@@ -10,7 +10,7 @@ Powtune is built from seven leaf cells drawn in xschem (xschem/CELL.sch, netlist
 - Every transistor has ad, as, pd and ps (the kit symbols' defaults do this), in both netlists.
 - Repeated units are one symbol each. The parts of a split device carry all their names (M1A,M1B or M5A,M5B,M5C,M5D), and a series stack is an instance array whose inner nodes are a bus (MS1[1:4] runs from t1p through ms1[1:3] to t1n). The netlists name the devices M1A, M1B and MS1[1] to MS1[4].
 - Wire loads are capacitors to vss, sized from the routing length we expect (about 0.1 fF/um, 1 fF minimum). In the drawn cells they are parax_cap symbols with lvs_ignore=open, so the LVS netlists leave them out. They are named after their net in gm_cell and bias_gen (`CW_sp`) and `CW<n>` in tune_gen. In the other four cells they are still ideal capacitors (`CW<n>`, or `Cw_<net>` in tune_dac and cal_ladder), and both netlists are the same.
-- Every internal net carries a wire load, except the inner nodes of the series stacks in gm_cell, bias_gen and tune_gen. Of the ports, only outp and outn of gm_cell and vtune of tune_gen are loaded inside the cell. The bias and tune lines and the other nets between cells get theirs in the hand-written levels.
+- Every internal net carries a wire load, except the inner nodes of the series stacks in gm_cell, bias_gen and tune_gen. Of the ports, only outp and outn of gm_cell, vbpt of bias_gen and vtune of tune_gen are loaded inside the cell. The bias and tune lines and the other nets between cells get theirs in the hand-written levels.
 - No `m=` on a subcircuit of our own, and none on devices whose mismatch matters: repeat the instance, which an instance array does.
 - Control lines from the search logic are full-swing sky130_fd_sc_hd levels and arrive in both polarities where a cell needs them (`name` and `name_b`).
 
@@ -24,6 +24,7 @@ Positive transconductance: with inp above inn, differential current flows out of
 | outp, outn | Signal output, common mode vcm |
 | cmp, cmn | Gates of the triode sense stacks, tied to outp and outn at the level above |
 | vbp | Gate of the tail and injection sources (PMOS, source at vdd) |
+| vbpt | Reference for the top sources' gate, from bias_gen |
 | vbpc | PMOS cascode gate |
 | vbn | NMOS sink gate |
 | vbnc | NMOS cascode gate |
@@ -36,14 +37,14 @@ Positive transconductance: with inp above inn, differential current flows out of
 
 ## bias_gen
 
-The CMFB amplifier of a gm_cell compares the voltage cm of its triode sense stacks with cmr. bias_gen makes cmr from two stacks equal to a cell's, with their gates at vcm, so cm equals cmr when the cell's outputs sit at vcm. The sense current comes from vbs, which a saturated stack with its gate at vcm sets, so the sense drop stays near a quarter of the triode's overdrive at every corner. vbt biases the amplifiers' tails and followers. vbn comes from a replica of one cell side held at the amplifier's balance, so the sinks carry the pair current plus the top current and the CMFB only has to correct mismatch.
+The CMFB amplifier of a gm_cell compares the voltage cm of its triode sense stacks with cmr and drives pt, the gate of the cell's top sources, which a long resistor ties to vbpt. bias_gen makes cmr from two stacks equal to a cell's, with their gates at vcm, so cm equals cmr when the cell's outputs sit at vcm. The sense current comes from vbs, which a saturated stack with its gate at vcm sets, so the sense drop stays near a quarter of the triode's overdrive at every corner. vbt biases the amplifiers' tails and followers. vbpt is a diode of top-source fingers fed through copies of one amplifier side, so it sits at the top sources' gate voltage for the current that the amplifiers' tails actually give, and the resistor currents of the cells return there and not into the replica. vbn comes from a replica of one cell side held at the amplifier's balance, so the sinks carry the pair current plus the top current and the CMFB only has to correct mismatch.
 
 | Port | Function |
 |---|---|
 | ibias | 10 uA flowing into the pin from the chip's reference |
 | vcm | Common-mode reference from cal_ladder (gate load only) |
 | ibdac | 10 uA sourced out of the pin into tune_dac's reference |
-| vbp, vbpc, vbn, vbnc, vbt, vbs, cmr | Bias lines of the seven gm_cells |
+| vbp, vbpt, vbpc, vbn, vbnc, vbt, vbs, cmr | Bias lines of the seven gm_cells |
 | vdd, vss | Supply |
 
 ## tune_dac

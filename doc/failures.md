@@ -53,5 +53,39 @@ In 20 mismatch samples at slow the calibrated cutoff ranged from 3.59 to 4.21 MH
 ## Bias still moving at the first bit
 With the wider sinks the vbn line carries about 200 pF, and at slow it took about 3 us to charge after the supply ramp. Until it settles, the replica's outputs push their common-mode current through the preload switches into the ladder, which lifts vcm to 0.54 V and holds vbpt near 0.07 V. With a wait of 8 cycles, one of 20 mismatch samples at slow opened its first window with vbpt 48 mV short of its final value. The wait is now 13 cycles, which puts the first window at 6.4 us and the end of the calibration at 39.5 cycles.
 
-## Ladder loaded by the replica during preload (open)
+## Ladder loaded by the replica during preload
 During every preload the replica's outputs are tied to the vthp and vthn taps, so any difference between the replica's own common-mode point and vcm flows as current into the ladder. At slow the taps sit about 5 mV lower in preload than in the window, and V_th differs by about 1 mV, or 0.3%. The preload residue reached 0.23% of V_th in 20 mismatch samples at slow (0.54% before the longer bias wait), against at most 0.08% at the three corners. A buffered preload or a lower ladder impedance would remove it, and it is budgeted with the corners and mismatch still to close.
+
+# Second cut
+
+Failures met while closing the corners and mismatch on the schematic. Unless a bench of the project is named, the figures come from scratch block runs of the cell with its bias_gen and tune_gen (outputs held or free as stated), made while the sizes were chosen.
+
+## Triode sense with a fixed current has no gain at fast
+A first CMFB with the triode pair in voltage mode, fed by a fixed sense current, dropped 11 mV across the pair at slow and 4 mV at fast, against an overdrive of 0.22 and 0.57 V. The sense gain (drop over overdrive) fell to about 0.03 at fast, so an amplifier offset of 0.3 mV alone would move the output common mode by 10 mV. The sense current now comes from a saturated copy of the triode stack with its gates at vcm, which tracks the overdrive squared, so the drop stays near a quarter of the overdrive at every corner (24 mV at slow, 84 mV at fast; gm_cell bench, sense_drop_v).
+
+## NMOS pair cannot take a node near vdd
+The sense node sits 25 to 85 mV below vdd. An NMOS pair with its gates there and PMOS diode loads has a negative drain-source voltage at slow, because the PMOS diode needs about 1.0 V and the NMOS gate-source only 0.65 V. NMOS followers on both inputs shift the sense and reference nodes down by a gate-source voltage first.
+
+## Mirror ratios set the common mode
+With ML2 10 um wide and the top sources 54 um, and the sink replica built at half scale from other widths, the free cell's output sat 41 to 70 mV off vcm at tt and slow. A scratch mirror test showed why: two mirrors of nominal ratio 5 gave 4.64 and 4.44, because the kit's threshold depends on the total width, and a replica copy at 0.74 V drain-source against 0.22 V in the cell carried 4% more. The amplifier's load, the top sources and the replica are now built from identical 2.5 um fingers, and bias_gen's sink replica is half of one cell side made of single instances of the cell's own devices, with a copy of half the amplifier at its balance. The free cell now sits within 1.5 mV of vcm at every corner (gm_cell bench, out_cm_v).
+
+## Replica loop stuck at zero current
+With the amplifier's tail on vbn, the replica that makes vbn needed vbn to start its own top copy, and vbn stayed near 40 mV for 10 us after power-up, so the search at tt ran to code 63 (calibrate bench, tt, bias_settle_mv -232 mV). The amplifier's tails and the followers now have their own line vbt, a plain mirror of ibias.
+
+## Output clipped by the top current
+With 50 uA in each top source the output clipped at 0.23 V differential and THD was -20 dB at tt (calibrate bench). At the first cell the signal current reaches about 42 uA, so the top sources now carry 62.5 uA (THD -50 dB at tt, -41 dB at fast_high_passives; calibrate bench).
+
+## vbp settled in 9 us
+The injection and tail sources moved to 2 um for matching put about 90 pF on vbp, and the 10 uA diode needed 9 us to bring it down after power-up, past the first window at 6.4 us. The vbp diode now runs at 40 uA. bias_settle_mv is below 0.5 mV at every corner (calibrate bench).
+
+## vtune pushed above the supply
+When the tune current first flows, the channel of tune_gen's long sink MN2 forms by drawing charge from its drain, which floats while the diode stack is off. vtune rose to 2.0 V at tt with vdd at 1.8 V (scratch tune_gen run with a 0.5 us current ramp, and the calibrate transient). A 1 uA bleed (RBL) keeps the stack conducting, and the peak stays below 1.45 V at tt, slow and fast in the same scratch run. The cells' gate nodes carry about 2 pF of switch gates and stayed at most 40 mV above A.
+
+## Cell delay from the folding node
+The cell lagged 2.2 to 3.0 ns at 4 MHz with the first cut's sizes scaled. The folding node carried the sinks' gate-drain capacitance, which grows near the triode edge (0.19 pF a device at a 0.15 V folding node), their junctions and the cascode's own 0.6 pF of gate-source capacitance. The sinks are now 135/2 (half the area), the folding node sits 40 mV higher (0.17 to 0.20 V), the cascodes are 80/0.75 and the pair 360 um a side. The delay is now 0.5 to 0.9 ns at codes 32 and 63 (gm_cell bench), still over the plan's 0.7 ns at code 63.
+
+## Common mode rising at high codes
+At fast_high_passives the free cell's output common mode rose from -1.7 mV at code 0 to +18 mV at code 63. The cell's tune sink M8 sat with 0.16 V on its drain at the highest codes, near the triode edge, so it took less than the two tune copies returned. M8 is now 108/5 (tune_gen's MN1 and MN2 80/5 with it), which brings code 63 to +12 mV and the highest calibrated code (49) near +4 mV.
+
+## Output resistance short of the budget (open)
+The output resistance is 0.9 to 1.6 MOhm a side against the plan's 4 MOhm at fast (gm_cell bench). Splitting it with probes in the two output branches gave 20 to 32 MOhm on the PMOS side and 0.64 to 2 MOhm on the NMOS side, falling with the code. The NMOS side is limited by the drain resistance of the short pair devices at the folding node, which the cascode only multiplies by its own gain. The attempts are listed with the pending row.
