@@ -73,7 +73,7 @@ def test_filter_instance_puts_the_sense_lines_on_their_nodes(ladder):
     words = ladder.instance().split()
     assert words[0] == "xfilter" and words[-1] == "filter"
     assert words[9:15] == ["n1p", "n1n", "n2p", "n2n", "outp", "outn"]
-    assert words[15:22] == ["vbp", "vbpc", "vbn", "vbnc", "vbt", "vbs", "cmr"] and words[-2] == "0"
+    assert words[15:23] == ["vbp", "vbpt", "vbpc", "vbn", "vbnc", "vbt", "vbs", "cmr"] and words[-2] == "0"
 
 
 def test_missing_filter_fails():

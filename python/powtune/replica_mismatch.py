@@ -14,6 +14,7 @@ from powtune.measure import MeasureError
 # in a digit stops where the name's number does, so M1 takes M1A but not M10A or M15.
 GROUPS = [
     ("pair", ["M1", "M2"]),
+    ("cmfb", ["MC", "MF", "MA", "MB", "MT", "ML", "CC", "RZ", "RL", "RDEG"]),
     ("strings", ["R"]),
     ("switches", ["MS", "MD"]),
     ("tune_copies", ["M6", "M7", "M8"]),
@@ -21,7 +22,6 @@ GROUPS = [
     ("sinks", ["M9", "M10"]),
     ("cascodes", ["M11", "M12"]),
     ("top", ["M15", "M16", "M17", "M18"]),
-    ("cmfb", ["MC", "MF", "MA", "MB", "MT", "ML", "CC"]),
 ]
 SHARED = "shared"
 SHARED_CELLS = ("bias_gen", "tune_gen")

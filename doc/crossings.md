@@ -1,6 +1,6 @@
 # Crossing runs
 
-The four locked corners tie process, supply, temperature and passives together in fixed ways: slow is ss at 1.62 V and -20 C with high passives, fast is ff at 1.98 V and 85 C with low passives, and fast_high_passives is fast against high passives when hot. The specification's ranges allow other combinations, and a block can stop working at one of them while it passes all four corners. Before the corners count as closed, each block's shortest bench is run once at the crossings below, outside CI. Where a block stops working or misses a row there, it is mended and the case is kept as a row, or it is listed.
+The four locked corners tie process, supply, temperature and passives together in fixed ways. Slow is ss at 1.62 V and -20 C with high passives, fast is ff at 1.98 V and 85 C with low passives, and fast_high_passives is fast against high passives when hot. The specification's ranges allow other combinations, and a block can stop working at one of them while it passes all four corners. Before the corners count as closed, each block's shortest bench is run once at the crossings below, outside CI. Where a block stops working or misses a row there, it is mended and the case is kept as a row, or it is listed.
 
 ## Corners
 
@@ -11,7 +11,7 @@ The four locked corners tie process, supply, temperature and passives together i
 | slow_low_passives_hot | ss | 1.62 V | 85 C | low | Slow transistors hot at the low supply against low passives |
 | fast_high_passives_cold | ff | 1.98 V | -20 C | high | Fast transistors against high passives when cold |
 
-Low passives and a cold res_high_po both ask for less gm, so slow_low_passives_cold calibrates to the lowest code of all the corners. The high end of the tune range (high passives when hot) is held by the locked corner fast_high_passives.
+Low MIM and a cold, low res_high_po both call for a lower code, so slow_low_passives_cold calibrates to the lowest code of the four crossings. The high end of the tune range (high passives when hot) is held by the locked corner fast_high_passives.
 
 The clock's duty cycle is also crossed. The replica integrates for one clock period with its input reversed and C_int flipped at the falling edge, so its offset cancels only to the extent that both halves are equal. The clock may have 45 to 55% duty, so the calibrate bench is run at both ends with the 20 mismatch samples of slow, where the offsets come from.
 
@@ -31,4 +31,129 @@ Note that `signoff sim` judges every row at the corners it is given, including r
 
 ## Results
 
-RESULTS
+All figures are from the schematic netlists of the design as committed in 984e885 (simulated with junction areas and estimated wire loads), without mismatch unless stated. The benches ran with `-j 8 --out /tmp/runs/crossings`, and each bench's records are in its own folder there (for example /tmp/runs/crossings/cmfb/spec). A value marked (miss) misses the row named beside it, and (stretch miss) misses a stretch row, which gates nothing.
+
+Every block works at all four crossings. Besides the stretch THD, two rows are missed there: the common-mode loops' phase margin at slow_low_passives_cold (cmfb_stability), and the output resistance at every crossing (output_resistance), which misses at the locked corners too.
+
+### Transconductor (gm_cell)
+
+The bench holds bias_gen and tune_gen as well as one cell.
+
+| Figure | Limit (row) | fast_low_supply | slow_low_passives_cold | slow_low_passives_hot | fast_high_passives_cold |
+|---|---|---|---|---|---|
+| gm at code 0 (uS) |  | 76.51 | 90.95 | 84.73 | 60.47 |
+| gm at code 32 (uS) |  | 133.5 | 176.9 | 150.6 | 128.5 |
+| gm at code 63 (uS) |  | 183.6 | 260.8 | 207.6 | 218.1 |
+| Worst code step (%) |  | 2.036 | 2.247 | 2.124 | 2.474 |
+| Delay at 4 MHz, worst code (ns) |  | 0.9115 | 0.7575 | 0.8873 | 0.7511 |
+| Output common mode (V) |  | 0.4508 | 0.4498 | 0.45 | 0.452 |
+| Top source V_SD (V) |  | 0.2564 | 0.2399 | 0.2855 | 0.221 |
+| Sink V_DS (V) |  | 0.1968 | 0.1702 | 0.2054 | 0.1645 |
+| vbpc (V) |  | 0.3411 | 0.1599 | 0.2672 | 0.5755 |
+| Output resistance a side (MOhm) | at least 4 (output_resistance) | 0.924 (miss) | 1.485 (miss) | 1.235 (miss) | 1.167 (miss) |
+
+### Tune DAC (tune_dac)
+
+No row is held on this bench. The figures are printed for comparison with the locked corners.
+
+| Figure | fast_low_supply | slow_low_passives_cold | slow_low_passives_hot | fast_high_passives_cold |
+|---|---|---|---|---|
+| Current at code 0 (uA) | 4.025 | 4.015 | 4.02 | 4.026 |
+| Current at code 32 (uA) | 12.07 | 12.04 | 12.06 | 12.08 |
+| Current at code 63 (uA) | 19.86 | 19.81 | 19.83 | 19.88 |
+| Worst DNL (LSB) | 0.01076 | 0.04988 | 0.06308 | 0.007847 |
+| Gain error (%) | 0.07527 | -0.147 | -0.05775 | 0.03487 |
+| Offset error (%) | 0.1334 | -0.05978 | 0.04455 | 0.04977 |
+| Compliance error, 0.3 V to vdd - 0.5 V (%) | 0.3701 | 0.1933 | 0.356 | 0.1409 |
+| Settling of a code step to 0.2% (ns) | 10.19 | 9.857 | 9.512 | 8.623 |
+
+### Ladder (cal_ladder)
+
+No row is held on this bench.
+
+| Figure | fast_low_supply | slow_low_passives_cold | slow_low_passives_hot | fast_high_passives_cold |
+|---|---|---|---|---|
+| vrp (V) | 0.5226 | 0.5225 | 0.5226 | 0.5231 |
+| vcm (V) | 0.448 | 0.4478 | 0.4479 | 0.4484 |
+| vrn (V) | 0.3733 | 0.3732 | 0.3733 | 0.3737 |
+| Threshold span over reference span | 2 | 2 | 2 | 2 |
+| Reference current (uA) | 81.71 | 86.31 | 82.02 | 64.59 |
+| Preload settling to 0.3 mV (ns) | 216 | 210.3 | 224.1 | 311.6 |
+
+### Comparator
+
+No row is held on this bench. The offset is the bisection's resolution, since the run has no mismatch.
+
+| Figure | fast_low_supply | slow_low_passives_cold | slow_low_passives_hot | fast_high_passives_cold |
+|---|---|---|---|---|
+| Offset (mV) | -0.00061 | 0.00061 | -0.00061 | -0.00061 |
+| Decision time, 1 mV (ns) | 29.86 | 57.19 | 39.16 | 18.3 |
+| Decision time, 0.1 mV (ns) | 31.25 | 64.27 | 42.52 | 19.5 |
+
+### Integrator
+
+No row is held on this bench. The effective C_int follows the MIM corner (low passives at the first three crossings, high at the last).
+
+| Figure | fast_low_supply | slow_low_passives_cold | slow_low_passives_hot | fast_high_passives_cold |
+|---|---|---|---|---|
+| Effective C_int (pF) | 14.87 | 14.9 | 14.91 | 18.6 |
+| Window (ns) | 249.9 | 250 | 250 | 249.9 |
+| Preload error against the taps (mV) | 0.0148 | 0.0174 | 0.0192 | 0.0056 |
+| Residue at the window start (mV) | 0.0416 | 0.0587 | 0.058 | 0.0245 |
+| Drift over a window without replica current (mV) | 0.2824 | 0.2826 | 0.2825 | 0.2247 |
+| Parasitic P a side (fF) | 206.5 | 206.3 | 206.2 | 207.1 |
+
+### Common-mode loops (cmfb)
+
+| Figure | Limit (row) | fast_low_supply | slow_low_passives_cold | slow_low_passives_hot | fast_high_passives_cold |
+|---|---|---|---|---|---|
+| Phase margin, N1 (deg) |  | 78.33 | 56.51 | 73.77 | 81.5 |
+| Phase margin, N2 (deg) |  | 69.68 | 36.05 | 61.58 | 77.22 |
+| Phase margin, N3 (deg) |  | 76.99 | 63.25 | 73.66 | 80.04 |
+| Phase margin, replica integrating (deg) |  | 69.54 | 50.28 | 66.8 | 74.09 |
+| Phase margin, replica flipped (deg) |  | 69.54 | 50.28 | 66.8 | 74.09 |
+| Phase margin, replica in hold (deg) |  | 65.62 | 41.78 | 60.27 | 72.69 |
+| Crossover, N2 (MHz) |  | 7.304 | 12.95 | 8.021 | 5.922 |
+| Phase margin, worst loop (deg) | at least 45 (cmfb_stability) | 65.62 | 36.05 (miss) | 60.27 | 72.69 |
+| Loop gain at 10 kHz, worst loop (dB) | at least 20 (cmfb_loop_gain) | 31.41 | 31.29 | 30.59 | 32.14 |
+
+At slow_low_passives_cold the loops of N2 and of the replica in hold fall below 45 degrees (36.1 and 41.8 degrees), and the N2 crossover rises to 12.9 MHz against 7.3 MHz at fast_low_supply. The loops still cross unity and the loop gain at 10 kHz stays above 30 dB. The passives make the difference: at the locked slow corner, with the same transistors, supply and temperature but high passives, the same bench gives 51.0 degrees on N2 with its crossover at 9.5 MHz (/tmp/runs/crossings/cmfb_locked, same commit). This case is not mended yet.
+
+### Whole IP (calibrate)
+
+| Figure | Limit (row) | fast_low_supply | slow_low_passives_cold | slow_low_passives_hot | fast_high_passives_cold |
+|---|---|---|---|---|---|
+| Code |  | 25 | 14 | 19 | 39 |
+| Cutoff (MHz) | 3.8 to 4.2 (cutoff) | 3.972 | 3.896 | 4.003 | 3.936 |
+| Cutoff at the reset code (MHz) | reported | 4.44 | 5.725 | 5.021 | 3.341 |
+| THD (dB) | at most -40 (thd), -48 stretch | -45.25 (stretch miss) | -56.46 | -46.2 (stretch miss) | -47.22 (stretch miss) |
+| Noise (uVrms) | at most 300 (noise) | 273.1 | 264.1 | 276.6 | 212.9 |
+| Worst node common mode (mV) | within 25 (node_cm), within 6 (cm_systematic) | 0.152 | -1.472 | -0.933 | 3.188 |
+| Replica common mode (mV) | within 25 (replica_cm) | -4.637 | -4.046 | -5.008 | 3.649 |
+| Bias settling error (mV) | within 5 (bias_settle) | -0.03658 | -0.15 | -0.04563 | 0.0384 |
+| Calibration (cycles) | at most 120 (cal_cycles) | 39.5 | 39.5 | 39.5 | 39.5 |
+| Power (mW) | at most 4 at typical alone (power) | 3.421 | 3.178 | 3.412 | 4.29 |
+
+The code spans 14 to 39 over the crossings, and slow_low_passives_cold calibrates to the lowest code. The power row binds at typical alone, so 4.29 mW at fast_high_passives_cold is not a miss of it.
+
+### Clock duty at slow with mismatch
+
+Each duty ran calibrate at slow with the 20 fixed-seed mismatch samples. The first attempt is void (/tmp/runs/crossings/duty_void), because the upper levels in the tree were edited while it ran. The duty runs were then made from an export of the same commit. The 45% records are in /tmp/runs/crossings/duty. At 55% two samples of that run (6 and 7) hit the bench's 15-minute limit while the machine carried other runs, so 55% was run again with 4 runs at once (/tmp/runs/crossings/duty_055), and all 20 samples gave figures.
+
+| Figure | Limit (row) | 45% | 55% |
+|---|---|---|---|
+| Samples with figures | | 20 of 20 | 20 of 20 |
+| Codes | | 29 to 36 | 29 to 36 |
+| Lowest cutoff (MHz) | at least 3.72 (cutoff_mismatch) | 2.265 (miss) | 2.265 (miss) |
+| Highest cutoff (MHz) | at most 4.28 (cutoff_mismatch) | 4.333 (miss) | 4.333 (miss) |
+| Samples outside 3.72 to 4.28 MHz | | 5 (samples 4, 10, 16, 17, 18) | 5 (the same) |
+| Worst THD (dB) | at most -40 (thd_mismatch) | -23.72 (miss) | -24.03 (miss) |
+| Samples above -40 dB | | 13 | 13 |
+| Worst node common mode (mV) | within 25 (out_cm_mismatch) | -278.3 (miss) | -277.8 (miss) |
+| Samples outside 25 mV | | 20 | 20 |
+| Highest noise (uVrms) | at most 300 (noise) | 237.2 | 237.2 |
+| Largest vtune disagreement of the two decks (LSB) | at most 0.25 (the bench's own check) | 0.209 | 0.237 |
+
+Without mismatch both duties give code 34 and 3.987 MHz, as at 50%. The mismatch run of slow at 50% duty (/tmp/runs/m/mm_slow, same cells and seeds) gives the same misses. Against it the duty moves the code by one LSB in two samples at each end (3 and 19 at 45%, 3 and 18 at 55%) and leaves the others unchanged. Its sample 6 fails on the bench's vtune check (0.359 LSB), which passes at both duties. The misses therefore come from mismatch and not from the duty cycle.
+
+Under mismatch at slow the filter stops working properly in its worst samples. In samples 4, 10, 16 and 18 the worst filter node sits 228 to 278 mV below vcm and the replica's output common mode is 262 to 294 mV below it, the group-delay variation to 3 MHz is 20 to 36 ns instead of about 1 ns, and the cutoff is 2.26 to 3.21 MHz except in sample 4 (4.33 MHz). Every one of the 20 samples has a node more than 25 mV from vcm. The row cutoff_mismatch of the specification and the rows thd_mismatch and out_cm_mismatch are missed at both duties.
