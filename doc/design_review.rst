@@ -20,8 +20,8 @@ The plan was reviewed before any circuit was drawn, by reviewers who worked conc
    * - DR-2
      - Single short soft switches give 1.7 to 3% sigma of gm between the replica and the filter cells.
      - Blocker
-     - Each soft switch and the tune diode is a series stack of four short devices (60 um by 0.15 um), not ten, to keep the whole-IP transient within its CPU time. The first cut missed row cutoff_mismatch (3.59 to 4.21 MHz over 20 samples at slow). The runs showed that the per-cell copies of the tune current and the string resistors matter as much as the switch thresholds, because they set each switch's gate drive. With those enlarged, one cell's gm at code 32 has 2.7% sigma (gm_cell bench, 20 samples at slow, down from 3.5%) and the row is met at 3.78 to 4.21 MHz, with little margin at the low end.
-     - Row cutoff_mismatch (20 samples at slow). The block mismatch run of the seven cells is pending.
+     - Each soft switch and the tune diode is a series stack of four short devices (60 um by 0.15 um in the first cut, 81 um now), not ten, to keep the whole-IP transient within its CPU time. The first cut missed row cutoff_mismatch (3.59 to 4.21 MHz over 20 samples at slow). The runs showed that the per-cell copies of the tune current and the string resistors matter as much as the switch thresholds, because they set each switch's gate drive. With those enlarged, one cell's gm at code 32 has 2.7% sigma (gm_cell bench, 20 samples at slow, down from 3.5%) and the row is met at 3.78 to 4.21 MHz, with little margin at the low end.
+     - Row cutoff_mismatch (20 samples at slow) and the bench replica_mismatch.
    * - DR-3
      - d_cosim gives code 0 at any operating point, so a second deck driven through the override would run .ac and .noise at code 0.
      - Major
@@ -41,11 +41,11 @@ The plan was reviewed before any circuit was drawn, by reviewers who worked conc
      - The flip cancels offsets only for a 50% clock, and a 45/55 clock moved fc by about 2.5%.
      - Major
      - V_r doubled to 150 mV, long sinks, duty cycle specified at 45 to 55% and budgeted at ±0.5%.
-     - A crossing run at 45% and 55% duty with 20 samples at slow, recorded outside CI (pending).
+     - The crossing runs at 45% and 55% duty with 20 samples at slow (doc/crossings.md).
    * - DR-7
      - Preloading C_int while the replica still sees ±V_r/2 leaves gm·V_r·R_on on it.
      - Major
-     - The replica's inputs sit at vcm during the preload. At the three corners the residue is at most 0.08% of V_th. Still open: in 20 mismatch samples at slow it reaches 0.23%, because the replica's common-mode current flows into the ladder taps while they preload C_int.
+     - The replica's inputs sit at vcm during the preload. At the four corners the residue is at most 0.05% of V_th. Still open: in 20 mismatch samples at slow it reaches 0.43%, because the replica's common-mode loop is held open while the ladder taps preload its outputs, and its amplifier's offset drives current into the taps.
      - The calibrate bench prints the worst preload residue (preload_residue_pct) at every corner and sample.
    * - DR-8
      - 1/f noise of the folded-cascode sinks at L = 1 um gave about 330 uVrms.
@@ -60,13 +60,13 @@ The plan was reviewed before any circuit was drawn, by reviewers who worked conc
    * - DR-10
      - A cascode standing on a triode CMFB device gives 0.5 to 1 MΩ a side and moves fc by +1.8% at fast.
      - Major
-     - A saturated top source sits between the triode pair and the cascode. Still open: the gm_cell bench gives 1.5 to 2 MOhm a side over the corners, short of the 4 MOhm budget. The top side is far above it, and the folding node is held down by the drain conductance of the short pair devices. The loss shows in the cutoff rows, which are met at every corner.
+     - A saturated top source sits between the triode pair and the cascode. Still open: the gm_cell bench gives 0.9 to 1.6 MOhm a side over the corners (second cut), short of the 4 MOhm budget. The top side gives 20 to 32 MOhm, and the folding node is held down by the drain conductance of the short pair devices. The loss shows in the cutoff rows, which are met at every corner.
      - The gm_cell bench (rout_mohm at every corner) and row cutoff at fast.
    * - DR-11
      - The tune range's ends lie at passive and temperature combinations that no locked corner holds.
      - Minor
      - The crossing runs include both combinations.
-     - The recorded crossing runs (pending).
+     - The crossing runs in doc/crossings.md.
    * - R-1
      - At power-up the first bits can be decided before vbn has charged its sink gates, and a wrong MSB stays, while every bench started from a settled operating point.
      - Major
@@ -82,3 +82,88 @@ The plan was reviewed before any circuit was drawn, by reviewers who worked conc
      - Major
      - The cmfb bench drives the integrator's controls from DC sources and measures the replica in both halves of the window and in hold. A loop with no unity-gain crossing leaves its measure empty, and the run fails. A balanced resistor holds the replica's outputs near mid-window, since an integrating state has no DC solution.
      - Row cmfb_stability at every corner, and the planted fault replica_sense_swap, which opens the replica's loop.
+   * - FC-1
+     - At ff, 1.98 V, 85 C with high passives the first cut calibrated to 4.367 MHz, and the error grew with temperature and with the passives, outside the replica's view.
+     - Blocker
+     - A split run (cutoff_split, below) compared the filter's cutoff with gm over the MIM-only node capacitance at fixed codes 32 and 58 over 18 points each. On the first cut it spread 7.2 and 8.2 points, mostly from the cells' delay (2.4 to 2.9 ns), with the common mode adding 2 points at code 58. The delay was cut at its cause (FC-9 of the cell, PR-4), the common mode held by the new CMFB (FC-2) and N2 and N3 made MIM-dominated by the retrim (FC-12). The same split on the second cut with its first amplifier spread 1.6 and 2.2 points; it was not run again on the final amplifier, which changes no device of the signal path. The locked corner fast_high_passives holds every row.
+     - Row cutoff at fast_high_passives (4.076 MHz); the split run, `PYTHONPATH=python python3 -m powtune.cutoff_split`, recorded in doc/failures.md.
+   * - FC-2
+     - At fast, mismatch seed 13 gave THD -35.6 dB with every node 110 mV low, because the triode CMFB had about 82 mV of common mode per uA of imbalance.
+     - Major
+     - The triode sense stays, in voltage mode: two stacks of ten short devices feed a tracked sense current, so the sense drop is a fixed share of the triode's overdrive. NMOS followers and a source-degenerated NMOS pair with a PMOS mirror load make an amplifier whose high-impedance output drives the top sources' gates, with a lag network (RZ and a PMOS gate capacitor) for the crossover and a load resistor to the reference line vbpt for a finite DC gain (about 10 mV per uA at fast), so that the three cells on N1 do not fight over their offsets. A first version with a diode load and a mirror ratio of ten set the common mode by the mirror's one-finger device and spread it over 500 mV in 20 samples (doc/failures.md).
+     - Own rows node_cm, replica_cm, cm_systematic and out_cm_mismatch; calibrate prints out_offset_mv.
+   * - FC-3
+     - Noise at fast under mismatch reached 305 uVrms.
+     - Major
+     - Capacitance, gm and currents of the cells scaled by 1.35 together (strings 1/1.35, C_int and node capacitors 1.35).
+     - Row noise at every corner and own row noise_mismatch over 20 samples at fast.
+   * - FC-4
+     - The 20 samples at slow spread the calibrated cutoff with 2.6% sigma.
+     - Major
+     - The bench replica_mismatch splits the sigma of gm_replica/gm_filter by device group. On the first cut the injection and tail sources led (0.75% of 0.89%); they are now 2 um long. On the final cells the whole is 0.75%, led by the switch stacks (0.52%), the injection and tail sources (0.40%) and the tune copies (0.34%) (CI run, 20 samples at slow).
+     - Bench replica_mismatch (stretch rows, 20 samples at slow) and row cutoff_mismatch.
+   * - FC-5
+     - 1.5 MOhm a side at fast; vbpc at 42 mV at slow with its sink in triode; 23 to 55 mV of sink margin.
+     - Major
+     - vbpc comes from a diode at a fixed current density above the cascodes' (0.16 V at slow, 0.69 V at fast); the top sources no longer stand on the triode pair and keep 0.24 to 0.26 V; the folding node sits at 0.17 to 0.20 V. The output resistance is still short: the NMOS side is limited by the short pair devices' drain resistance, and three attempts are recorded with the pending row.
+     - Own row output_resistance (pending, best 0.91 MOhm at fast); gm_cell bench prints top_source_vsd_v, sink_vds_v and vbpc_v.
+   * - FC-6
+     - replica_sense_swap opened the replica's loop and the cmfb run gave no figure.
+     - Major
+     - The cmfb bench prints each loop's gain at 10 kHz; an open loop reads -200 dB, and the own row cmfb_loop_gain (at least 20 dB) catches it.
+     - Fault replica_sense_swap, caught by row cmfb_loop_gain.
+   * - FC-7
+     - The THD record overlapped the calibration and the bench exited 0 after reporting it.
+     - Minor
+     - The transient ends at 26 us and the THD record starts 2 us after done; every failure the bench detects makes it exit non-zero after printing what it got.
+     - The calibrate bench at every corner and sample.
+   * - FC-8
+     - At fast, vtune rose to 2.3 V when the code first stepped.
+     - Minor
+     - The cause is the channel charge of tune_gen's long sink MN2, drawn from its floating drain as it turns on. A 1 uA bleed (RBL) keeps the diode stack conducting; vtune stays below 1.45 V at tt, slow and fast, and the cells' G, loaded by 2 pF of switch gates, stays within 40 mV of A.
+     - Scratch start-up runs recorded in doc/failures.md.
+   * - FC-9
+     - At slow, code 63, the tune sink left saturation; the DAC output sat under its stated compliance; the worst step at slow was 2.6%.
+     - Minor
+     - M8 is 108/5 and tune_gen's mirrors are twice as wide, so itune sits at 0.40 V at slow, code 63, and the DAC's compliance is tested from 0.3 V. The worst step at slow is 2.6% (gm_cell bench); the filter is trimmed at the gm halfway between two codes at tt, which centres the quantisation for the real step.
+     - Benches gm_cell (step_worst_pct) and tune_dac (compliance_pct from 0.3 V).
+   * - FC-10
+     - The leaf schematics were generated grids with ideal wire loads.
+     - Major
+     - tools/schgen.py and xschem/src/ are retired; gm_cell, bias_gen and tune_gen are drawn by topology with parax_cap wire loads that the LVS netlist (build/lvs/) leaves out, each checked device for device against the netlist it replaced. The other four cells keep their grids until they are drawn.
+     - `make netlists` builds both netlist sets.
+   * - FC-11
+     - Documents claimed more than the files showed.
+     - Minor
+     - The review table, the README and the cell notes were corrected to what the files show.
+     - This page, README and doc/cells.md.
+   * - FC-12
+     - The group delay rose towards the cutoff, 3.8 ns of variation to 3 MHz at tt.
+     - Minor
+     - Each node's capacitance, parasitics and the cells' CMFB capacitors included, follows c1 : l2 : c3 of the prototype.
+     - calibrate prints gd_var_ns: 0.68 to 1.17 ns over the corners (ideal 1.1 ns).
+   * - PR-1
+     - Ten 20/0.15 devices per stack would leave the range short at fast_high_passives.
+     - Blocker
+     - Each stack is four 81/0.15 devices (total W/L 135); gm at code 63 is 172 uS at fast_high_passives.
+     - gm_cell bench, bias_settle row.
+   * - PR-2
+     - +-25 mV is worth +-2% of cutoff at code 58, and width can't give the triode CMFB its gain.
+     - Major
+     - See FC-2: a gain stage between the triode sense and the top-source gates.
+     - Own rows cm_systematic and node_cm.
+   * - PR-3
+     - 230 uVrms at the lowest fast code did not fit the power.
+     - Major
+     - Scaled by 1.35. Power at tt is 3.91 mW, over the plan's 3.6 mW and within the 4 mW limit: the CMFB amplifier, the top current raised to 62.5 uA for THD and the 30 uA vbp diode cost the difference.
+     - Rows power and noise.
+   * - PR-4
+     - The cells lagged 2.4 to 2.9 ns at 4 MHz and moved the cutoff -1% to +2.3% over the corners.
+     - Major
+     - Sinks 135/2, folding node raised, cascodes 80/0.75, pair 360 um a side. The delay is 0.5 to 0.9 ns at codes 32 and 63, over the plan's 0.7 ns at code 63.
+     - gm_cell bench prints delay_code0/32/63_ns at every corner.
+   * - PR-5
+     - The plan's run length would not fit CI in 30 minutes.
+     - Major
+     - The transient ends at 26 us; one calibrate run takes about 2.5 to 4 minutes on one thread.
+     - CI time, in the closing figures.

@@ -16,23 +16,29 @@ Powtune is a third-order Bessel gm-C low-pass filter on SKY130 that tunes its ow
 
 ## Results
 
-Figures from the first cut, on the schematic (no block is drawn yet), as printed by `signoff run signoff/powtune.toml` in CI (benches calibrate and cmfb). The slow corner is ss, 1.62 V, -20 C with high passives, the fast corner ff, 1.98 V, 85 C with low passives.
+All figures are from the schematic (no block is drawn yet), as printed by the whole sign-off run `signoff run signoff/powtune.toml -j 8` of the circuit of commit ae0ba71 (benches calibrate, cmfb, gm_cell and replica_mismatch). The slow corner is ss, 1.62 V, -20 C with high passives, fast is ff, 1.98 V, 85 C with low passives, and fast_high_passives is ff, 1.98 V, 85 C with high passives. Mismatch columns give the range over the 20 fixed-seed samples, with the worst sample named.
 
-| Figure | Limit | tt | slow | fast | Source |
-|---|---|---|---|---|---|
-| Cutoff after calibration (MHz) | 3.8 to 4.2 | 3.992 | 4.055 | 4.102 | schematic, calibrate |
-| Cutoff in 20 mismatch samples at slow (MHz) | 3.72 to 4.28 | | 3.779 to 4.209 | | schematic, calibrate |
-| Calibrated code | | 30 | 35 | 26 | schematic, calibrate |
-| Calibration time (cycles after reset release) | at most 120 | 39.5 | 39.5 | 39.5 | schematic, calibrate |
-| THD, 0.6 Vpp differential at 200 kHz (dB) | at most -40 (stretch -48) | -49.0 | -45.5 | -45.9 | schematic, calibrate |
-| Output noise, 1 kHz to 4 MHz (uVrms) | at most 300 | 256 | 214 | 295 | schematic, calibrate (.noise estimate) |
-| Supply power while filtering (mW) | at most 4 at tt | 2.68 | | | schematic, calibrate |
-| CMFB phase margin, worst loop (deg) | at least 45 | 92.1 | 81.4 | 93.3 | schematic, cmfb |
-| Bias error at the first window, own row bias_settle (mV) | -5 to 5 | -0.04 | -0.44 | -0.03 | schematic, calibrate |
-| Cutoff at the reset code 32, before calibration (MHz) | reported | 4.170 | 3.759 | 4.560 | schematic, calibrate |
-| Model against transistors, group delay, area | | | | | not built yet (signoff/pending) |
+| Figure | Limit | tt | slow | fast | fast_high_passives | 20 samples at slow | 20 samples at fast |
+|---|---|---|---|---|---|---|---|
+| Cutoff after calibration (MHz) | 3.8 to 4.2 (samples at slow 3.72 to 4.28) | 3.939 | 3.987 | 3.962 | 4.076 | 3.545 (sample 10) to 4.236, one sample out | |
+| Calibrated code | | 29 | 34 | 24 | 49 | 31 to 35 | 19 to 25 |
+| Calibration time (cycles after reset release) | at most 120 | 39.5 | 39.5 | 39.5 | 39.5 | | |
+| THD, 0.6 Vpp differential at 200 kHz (dB) | at most -40 (stretch -48); own row -40 in samples | -49.6 | -47.0 | -44.5 | -41.0 | -47.6 to -23.0 (sample 17) | -51.1 to -30.6 |
+| Output noise, 1 kHz to 4 MHz (uVrms, .noise estimate) | at most 300; own row 300 in samples at fast | 244 | 210 | 279 | 218 | | 269 to 307 (sample 18) |
+| Supply power while filtering (mW) | at most 4 at tt | 3.91 | | | | | |
+| CMFB phase margin, worst loop (deg) | at least 45 | 63.3 | 63.9 | 62.4 | 65.2 | | |
+| CMFB loop gain at 10 kHz, worst loop (dB), own row | at least 20 | 43.3 | 42.4 | 39.4 | 41.2 | | |
+| Worst node common mode against vcm (mV), own rows | within 25 (6 without mismatch) | 1.8 | -0.7 | 5.2 | 7.0 | -120 (sample 18) to 52 | -106 (sample 18) to 84 |
+| Replica output common mode in the windows (mV), own row | within 25 | 3.4 | -3.2 | 12.8 | 14.6 | -266 to 45 | -175 to 70 |
+| Bias error at the first window (mV), own row | within 5 | 0.04 | 0.16 | -0.01 | -0.04 | | |
+| Group-delay variation, DC to 3 MHz (ns) | reported (ideal response 1.1) | 0.69 | 0.70 | 0.72 | 1.16 | 0.59 to 4.48 | 0.47 to 3.80 |
+| Output resistance a side (MOhm), own row | at least 4 | 1.26 | 1.56 | 0.91 | 0.98 | | |
+| Cell delay at 4 MHz, worst code (ns) | budget 0.7 | 0.80 | 0.75 | 0.88 | 0.89 | | |
+| Cutoff at the reset code 32, before calibration (MHz) | reported | 4.187 | 3.801 | 4.520 | 3.061 | | |
+| Replica against filter gm, sigma at code 32 (%) | reported, at most 1.5 | | | | | 0.75 (switch stacks 0.52, injection 0.40, tune copies 0.34) | |
+| Model against transistors, group delay on the model, area | | | | | | | not built yet (signoff/pending) |
 
-Rows that are not met, and parts that are not built yet, are listed in signoff/pending with their reasons. Of the two planted faults, top_source_length is caught by row cmfb_stability. The other, replica_sense_swap, makes the cmfb run fail with no figure, which the sign-off does not count as a catch, so it stands in the pending list as a listed miss. THD and noise are taken at the calibrated code. The noise is an estimate from .noise with the search's phases held in their safe state, since ngspice has no periodic noise analysis.
+Rows that are not met, and parts that are not built yet, are listed in signoff/pending with their reasons. In the worst mismatch samples (10, 16 and 18 at slow) the filter nodes and the replica's output move the same way by 90 to 270 mV, which points at the bias lines that all cells share rather than at one cell. That case has not been split by device group yet. THD and noise are taken at the calibrated code. The noise is an estimate from .noise with the search's phases held in their safe state, since ngspice has no periodic noise analysis. Both planted faults are caught: top_source_length as a miss of cmfb_stability, replica_sense_swap as a miss of the own row cmfb_loop_gain. The crossing corners that the locked corners leave out are in doc/crossings.md.
 
 ## Using it
 

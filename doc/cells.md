@@ -16,7 +16,7 @@ Powtune is built from seven leaf cells drawn in xschem (xschem/CELL.sch, netlist
 
 ## gm_cell
 
-Positive transconductance: with inp above inn, differential current flows out of outp and into outn, and i(outp) = gm·(v(inp) − v(inn)). gm_nom is 100 uS.
+Positive transconductance: with inp above inn, differential current flows out of outp and into outn, and i(outp) = gm·(v(inp) − v(inn)). gm_nom is 135 uS: 100 uS scaled by 1.35 together with the capacitors and currents, for noise.
 
 | Port | Function |
 |---|---|

@@ -20,10 +20,10 @@ The clock's duty cycle is also crossed. The replica integrates for one clock per
 `make crossings` runs
 
 ```
-PYTHONPATH=python python3 -m powtune.crossings -j 8
+PYTHONPATH=python python3 -m powtune.crossings -j $(nproc)
 ```
 
-The script writes a configuration that includes signoff/powtune.toml and adds the four crossings as corners. It then runs one `signoff sim` for each bench at all four crossings without mismatch, and one for the duty runs (calibrate at slow with 20 samples and `--at duty=0.45,0.55`), with up to 8 ngspice runs at once. Records and logs go to build/crossings, or to the folder given by `--out`. `--bench`, `--corner` and `--no-duty` narrow the set, and `--dry-run` prints the configuration and the commands. The whole set takes about 25 minutes on 8 free cores, most of it in the 42 calibrate runs of the duty set.
+The script writes a configuration that includes signoff/powtune.toml and adds the four crossings as corners. It then runs one `signoff sim` for each bench at all four crossings without mismatch, and one for the duty runs (calibrate at slow with 20 samples and `--at duty=0.45,0.55`), with at most as many ngspice runs at once as `-j` allows. Records and logs go to build/crossings, or to the folder given by `--out`. `--bench`, `--corner` and `--no-duty` narrow the set, and `--dry-run` prints the configuration and the commands. The whole set takes about 25 minutes on 8 free cores, most of it in the 42 calibrate runs of the duty set.
 
 The script exits non-zero when a run gives no value, and also when a netlist, deck or configuration of the tree changes during a run. The decks read the upper levels (spice/*.spice) from the tree while they run, so an edit during the runs would mix two designs in one record. Keep the tree still until the runs are done.
 
@@ -31,9 +31,9 @@ Note that `signoff sim` judges every row at the corners it is given, including r
 
 ## Results
 
-All figures are from the schematic netlists of the design as committed in 984e885 (simulated with junction areas and estimated wire loads), without mismatch unless stated. The benches ran with `-j 8 --out /tmp/runs/crossings`, and each bench's records are in its own folder there (for example /tmp/runs/crossings/cmfb/spec). A value marked (miss) misses the row named beside it, and (stretch miss) misses a stretch row, which gates nothing.
+All figures are from the schematic netlists (simulated with junction areas and estimated wire loads), without mismatch unless stated. The set was first run on the design of commit 984e885 with `-j 8 --out /tmp/runs/crossings`. The common-mode amplifier of gm_cell and the top-source reference of bias_gen were then redesigned (commit 8d0067a), so gm_cell, cmfb and calibrate were run again on the circuit of commit ae0ba71 with `--no-duty --bench gm_cell --bench cmfb --bench calibrate -j 8 --out /tmp/runs/crossings_final`. The tables of those three benches give the final circuit. tune_dac, cal_ladder, comparator and integrator did not change and keep the figures of the first run. The duty runs were made on the first circuit only. A value marked (miss) misses the row named beside it, and (stretch miss) misses a stretch row, which gates nothing.
 
-Every block works at all four crossings. Besides the stretch THD, two rows are missed there: the common-mode loops' phase margin at slow_low_passives_cold (cmfb_stability), and the output resistance at every crossing (output_resistance), which misses at the locked corners too.
+Every block works at all four crossings. On the final circuit only the output resistance (output_resistance) is missed there, as it is at the locked corners. On the first circuit the common-mode loops' phase margin was missed at slow_low_passives_cold (36 degrees); the final amplifier gives 58.9 degrees there.
 
 ### Transconductor (gm_cell)
 
@@ -41,16 +41,14 @@ The bench holds bias_gen and tune_gen as well as one cell.
 
 | Figure | Limit (row) | fast_low_supply | slow_low_passives_cold | slow_low_passives_hot | fast_high_passives_cold |
 |---|---|---|---|---|---|
-| gm at code 0 (uS) |  | 76.51 | 90.95 | 84.73 | 60.47 |
-| gm at code 32 (uS) |  | 133.5 | 176.9 | 150.6 | 128.5 |
+| gm at code 0 (uS) |  | 76.50 | 90.97 | 84.74 | 60.46 |
 | gm at code 63 (uS) |  | 183.6 | 260.8 | 207.6 | 218.1 |
-| Worst code step (%) |  | 2.036 | 2.247 | 2.124 | 2.474 |
-| Delay at 4 MHz, worst code (ns) |  | 0.9115 | 0.7575 | 0.8873 | 0.7511 |
-| Output common mode (V) |  | 0.4508 | 0.4498 | 0.45 | 0.452 |
-| Top source V_SD (V) |  | 0.2564 | 0.2399 | 0.2855 | 0.221 |
-| Sink V_DS (V) |  | 0.1968 | 0.1702 | 0.2054 | 0.1645 |
-| vbpc (V) |  | 0.3411 | 0.1599 | 0.2672 | 0.5755 |
-| Output resistance a side (MOhm) | at least 4 (output_resistance) | 0.924 (miss) | 1.485 (miss) | 1.235 (miss) | 1.167 (miss) |
+| Worst code step (%) |  | 2.04 | 2.25 | 2.12 | 2.47 |
+| Delay at 4 MHz, worst code (ns) |  | 0.911 | 0.755 | 0.887 | 0.751 |
+| Common-mode shift for 1 uA into each output (mV) |  | 8.47 | 6.36 | 8.85 | 8.42 |
+| Output resistance a side (MOhm) | at least 4 (output_resistance) | 0.921 (miss) | 1.478 (miss) | 1.235 (miss) | 1.164 (miss) |
+
+Final circuit, /tmp/runs/crossings_final/gm_cell.
 
 ### Tune DAC (tune_dac)
 
@@ -107,38 +105,32 @@ No row is held on this bench. The effective C_int follows the MIM corner (low pa
 
 | Figure | Limit (row) | fast_low_supply | slow_low_passives_cold | slow_low_passives_hot | fast_high_passives_cold |
 |---|---|---|---|---|---|
-| Phase margin, N1 (deg) |  | 78.33 | 56.51 | 73.77 | 81.5 |
-| Phase margin, N2 (deg) |  | 69.68 | 36.05 | 61.58 | 77.22 |
-| Phase margin, N3 (deg) |  | 76.99 | 63.25 | 73.66 | 80.04 |
-| Phase margin, replica integrating (deg) |  | 69.54 | 50.28 | 66.8 | 74.09 |
-| Phase margin, replica flipped (deg) |  | 69.54 | 50.28 | 66.8 | 74.09 |
-| Phase margin, replica in hold (deg) |  | 65.62 | 41.78 | 60.27 | 72.69 |
-| Crossover, N2 (MHz) |  | 7.304 | 12.95 | 8.021 | 5.922 |
-| Phase margin, worst loop (deg) | at least 45 (cmfb_stability) | 65.62 | 36.05 (miss) | 60.27 | 72.69 |
-| Loop gain at 10 kHz, worst loop (dB) | at least 20 (cmfb_loop_gain) | 31.41 | 31.29 | 30.59 | 32.14 |
+| Phase margin, worst loop (deg) | at least 45 (cmfb_stability) | 61.23 | 58.93 | 60.02 | 66.25 |
+| Loop gain at 10 kHz, worst loop (dB) | at least 20 (cmfb_loop_gain) | 41.84 | 43.21 | 38.80 | 43.23 |
 
-At slow_low_passives_cold the loops of N2 and of the replica in hold fall below 45 degrees (36.1 and 41.8 degrees), and the N2 crossover rises to 12.9 MHz against 7.3 MHz at fast_low_supply. The loops still cross unity and the loop gain at 10 kHz stays above 30 dB. The passives make the difference: at the locked slow corner, with the same transistors, supply and temperature but high passives, the same bench gives 51.0 degrees on N2 with its crossover at 9.5 MHz (/tmp/runs/crossings/cmfb_locked, same commit). This case is not mended yet.
+Final circuit, /tmp/runs/crossings_final/cmfb. The first circuit gave 36.1 degrees on N2 at slow_low_passives_cold, with its crossover at 12.9 MHz: low passives shrink the common-mode load there, and its loop gain was set by a fixed mirror. The final amplifier's crossover is set by its lag network.
 
 ### Whole IP (calibrate)
 
 | Figure | Limit (row) | fast_low_supply | slow_low_passives_cold | slow_low_passives_hot | fast_high_passives_cold |
 |---|---|---|---|---|---|
 | Code |  | 25 | 14 | 19 | 39 |
-| Cutoff (MHz) | 3.8 to 4.2 (cutoff) | 3.972 | 3.896 | 4.003 | 3.936 |
-| Cutoff at the reset code (MHz) | reported | 4.44 | 5.725 | 5.021 | 3.341 |
-| THD (dB) | at most -40 (thd), -48 stretch | -45.25 (stretch miss) | -56.46 | -46.2 (stretch miss) | -47.22 (stretch miss) |
-| Noise (uVrms) | at most 300 (noise) | 273.1 | 264.1 | 276.6 | 212.9 |
-| Worst node common mode (mV) | within 25 (node_cm), within 6 (cm_systematic) | 0.152 | -1.472 | -0.933 | 3.188 |
-| Replica common mode (mV) | within 25 (replica_cm) | -4.637 | -4.046 | -5.008 | 3.649 |
-| Bias settling error (mV) | within 5 (bias_settle) | -0.03658 | -0.15 | -0.04563 | 0.0384 |
+| Cutoff (MHz) | 3.8 to 4.2 (cutoff) | 3.973 | 3.906 | 4.002 | 3.937 |
+| Cutoff at the reset code (MHz) | reported | 4.442 | 5.723 | 5.020 | 3.342 |
+| THD (dB) | at most -40 (thd), -48 stretch | -46.42 (stretch miss) | -56.62 | -46.13 (stretch miss) | -47.29 (stretch miss) |
+| Noise (uVrms) | at most 300 (noise) | 273.1 | 264.6 | 276.7 | 212.8 |
+| Worst node common mode (mV) | within 25 (node_cm), within 6 (cm_systematic) | 4.73 | -0.80 | -0.90 | 5.91 |
+| Replica common mode (mV) | within 25 (replica_cm) | 7.02 | 0.42 | 1.99 | 9.14 |
+| Bias settling error (mV) | within 5 (bias_settle) | 0.017 | -0.042 | 0.015 | 0.108 |
 | Calibration (cycles) | at most 120 (cal_cycles) | 39.5 | 39.5 | 39.5 | 39.5 |
-| Power (mW) | at most 4 at typical alone (power) | 3.421 | 3.178 | 3.412 | 4.29 |
+| Group-delay variation to 3 MHz (ns) | reported | 0.71 | 0.98 | 0.57 | 0.97 |
+| Power (mW) | at most 4 at typical alone (power) | 3.483 | 3.206 | 3.451 | 4.427 |
 
-The code spans 14 to 39 over the crossings, and slow_low_passives_cold calibrates to the lowest code. The power row binds at typical alone, so 4.29 mW at fast_high_passives_cold is not a miss of it.
+Final circuit, /tmp/runs/crossings_final/calibrate. The code spans 14 to 39 over the crossings, and slow_low_passives_cold calibrates to the lowest code. The power row binds at typical alone, so 4.43 mW at fast_high_passives_cold is not a miss of it.
 
 ### Clock duty at slow with mismatch
 
-Each duty ran calibrate at slow with the 20 fixed-seed mismatch samples. The first attempt is void (/tmp/runs/crossings/duty_void), because the upper levels in the tree were edited while it ran. The duty runs were then made from an export of the same commit. The 45% records are in /tmp/runs/crossings/duty. At 55% two samples of that run (6 and 7) hit the bench's 15-minute limit while the machine carried other runs, so 55% was run again with 4 runs at once (/tmp/runs/crossings/duty_055), and all 20 samples gave figures.
+These runs were made on the first circuit (commit 984e885), whose common-mode feedback spread the nodes over hundreds of mV in the mismatch samples; they have not been repeated on the final circuit, which stands in signoff/pending. Each duty ran calibrate at slow with the 20 fixed-seed mismatch samples. The first attempt is void (/tmp/runs/crossings/duty_void), because the upper levels in the tree were edited while it ran. The duty runs were then made from an export of the same commit. The 45% records are in /tmp/runs/crossings/duty. At 55% two samples of that run (6 and 7) hit the bench's 15-minute limit while the machine carried other runs, so 55% was run again with 4 runs at once (/tmp/runs/crossings/duty_055), and all 20 samples gave figures.
 
 | Figure | Limit (row) | 45% | 55% |
 |---|---|---|---|

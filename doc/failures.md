@@ -53,8 +53,8 @@ In 20 mismatch samples at slow the calibrated cutoff ranged from 3.59 to 4.21 MH
 ## Bias still moving at the first bit
 With the wider sinks the vbn line carries about 200 pF, and at slow it took about 3 us to charge after the supply ramp. Until it settles, the replica's outputs push their common-mode current through the preload switches into the ladder, which lifts vcm to 0.54 V and holds vbpt near 0.07 V. With a wait of 8 cycles, one of 20 mismatch samples at slow opened its first window with vbpt 48 mV short of its final value. The wait is now 13 cycles, which puts the first window at 6.4 us and the end of the calibration at 39.5 cycles.
 
-## Ladder loaded by the replica during preload
-During every preload the replica's outputs are tied to the vthp and vthn taps, so any difference between the replica's own common-mode point and vcm flows as current into the ladder. At slow the taps sit about 5 mV lower in preload than in the window, and V_th differs by about 1 mV, or 0.3%. The preload residue reached 0.23% of V_th in 20 mismatch samples at slow (0.54% before the longer bias wait), against at most 0.08% at the three corners. A buffered preload or a lower ladder impedance would remove it, and it is budgeted with the corners and mismatch still to close.
+## Ladder loaded by the replica during preload (open)
+During every preload the replica's outputs are tied to the vthp and vthn taps, so any difference between the replica's own common-mode point and vcm flows as current into the ladder. At slow the taps sit about 5 mV lower in preload than in the window, and V_th differs by about 1 mV, or 0.3%. The preload residue reached 0.23% of V_th in 20 mismatch samples at slow (0.54% before the longer bias wait), against at most 0.08% at the three corners. A buffered preload or a lower ladder impedance would remove it. With the second cut's amplifier, whose loop is held open during the preload, it reached 0.43% in the 20 samples at slow of the sign-off run (preload_residue_pct), against at most 0.05% at the four corners.
 
 # Second cut
 
@@ -82,10 +82,19 @@ The injection and tail sources moved to 2 um for matching put about 90 pF on vbp
 When the tune current first flows, the channel of tune_gen's long sink MN2 forms by drawing charge from its drain, which floats while the diode stack is off. vtune rose to 2.0 V at tt with vdd at 1.8 V (scratch tune_gen run with a 0.5 us current ramp, and the calibrate transient). A 1 uA bleed (RBL) keeps the stack conducting, and the peak stays below 1.45 V at tt, slow and fast in the same scratch run. The cells' gate nodes carry about 2 pF of switch gates and stayed at most 40 mV above A.
 
 ## Cell delay from the folding node
-The cell lagged 2.2 to 3.0 ns at 4 MHz with the first cut's sizes scaled. The folding node carried the sinks' gate-drain capacitance, which grows near the triode edge (0.19 pF a device at a 0.15 V folding node), their junctions and the cascode's own 0.6 pF of gate-source capacitance. The sinks are now 135/2 (half the area), the folding node sits 40 mV higher (0.17 to 0.20 V), the cascodes are 80/0.75 and the pair 360 um a side. The delay is now 0.5 to 0.9 ns at codes 32 and 63 (gm_cell bench), still over the plan's 0.7 ns at code 63.
+The cell lagged 2.2 to 3.0 ns at 4 MHz with the first cut's sizes scaled. The folding node carried the sinks' gate-drain capacitance, which grows near the triode edge (0.19 pF a device at a 0.15 V folding node), their junctions and the cascode's own 0.6 pF of gate-source capacitance. The sinks are now 135/2 (half the area), the folding node sits 40 mV higher (0.17 to 0.20 V), the cascodes are 80/0.75 and the pair 360 um a side. The delay is now 0.5 to 0.9 ns at codes 32 and 63 (gm_cell bench), still over the 0.7 ns budget at code 63.
 
 ## Common mode rising at high codes
 At fast_high_passives the free cell's output common mode rose from -1.7 mV at code 0 to +18 mV at code 63. The cell's tune sink M8 sat with 0.16 V on its drain at the highest codes, near the triode edge, so it took less than the two tune copies returned. M8 is now 108/5 (tune_gen's MN1 and MN2 80/5 with it), which brings code 63 to +12 mV and the highest calibrated code (49) near +4 mV.
 
 ## Output resistance short of the budget (open)
-The output resistance is 0.9 to 1.6 MOhm a side against the plan's 4 MOhm at fast (gm_cell bench). Splitting it with probes in the two output branches gave 20 to 32 MOhm on the PMOS side and 0.64 to 2 MOhm on the NMOS side, falling with the code. The NMOS side is limited by the drain resistance of the short pair devices at the folding node, which the cascode only multiplies by its own gain. The attempts are listed with the pending row.
+The output resistance is 0.9 to 1.6 MOhm a side against the 4 MOhm budget at fast (gm_cell bench). Splitting it with probes in the two output branches gave 20 to 32 MOhm on the PMOS side and 0.64 to 2 MOhm on the NMOS side, falling with the code. The NMOS side is limited by the drain resistance of the short pair devices at the folding node, which the cascode only multiplies by its own gain. The attempts are listed with the pending row.
+
+## Common mode set by a one-finger mirror under mismatch
+The first amplifier of the second cut had diode loads, and the top sources were a 10:1 mirror of one 2.5 um finger (ML2). bias_gen's sink replica copied that mirror with one finger too. In 20 mismatch samples at slow the worst node sat -278 to +98 mV from vcm, THD fell to -23.7 dB and the calibrated cutoff spread from 2.26 to 4.33 MHz (calibrate bench, 20 samples at slow). A split of a free cell's common mode by device group at fast (scratch, 12 seeds) put 104 mV of sigma on bias_gen's one-finger copy, 70 mV on ML1/ML2 and 47 mV on the followers and pair: with a loop gain bounded by the phase margin, the loop could not absorb the current error of a one-finger mirror. The amplifier now has a high-impedance output with a lag network, and a resistor (RL) to a reference line vbpt sets its DC gain, so current errors are divided by a much higher DC gain and only the input offsets remain. The same split gave 19 mV of sigma, and the cutoff in 20 samples at slow spread 3.57 to 4.24 MHz (one sample out).
+
+## IP latched with its top sources off
+With RL tied to bias_gen's own replica diode, the seven cells' pt nodes pulled that node up at power-up, which cut the replica's top copy and with it vbn. The calibrate transient ended at code 63 with 1 mW at tt. vbpt now has its own diode (MQX, fed by copies of half the amplifier), apart from the replica's node ptr.
+
+## Amplifier tail without headroom at slow
+With 8/2 followers and a 2.5/4 pair, both needing about 0.75 V of gate-source voltage below a sense node 50 mV under vdd, the tail had 17 mV across it at slow and carried 2 uA instead of 6.25. The top sources carried a third of their current and the slow corner calibrated to code 63. The follower (16/1) and pair (20/1) are now wide and short, and a resistor between the two halves' sources (RDEG) keeps the pair's transconductance low. The tail now has 130 mV at slow.
