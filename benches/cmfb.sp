@@ -84,6 +84,8 @@ vp4n rsn gon dc 0 ac 0
 ip4p 0 gop dc 0 ac 0
 ip4n 0 gon dc 0 ac 0
 
+.option klu
+
 .control
 set num_threads=1
 let worst_margin = 1000

@@ -33,6 +33,8 @@ cfree freep freen 1.2p
 ipushp 0 freep dc 0
 ipushn 0 freen dc 0
 
+.option klu
+
 .control
 set num_threads=1
 let gm = vector(64)
@@ -41,14 +43,16 @@ let cm_rest = 0
 let code = 0
 while code < 64
   alter itune dc = 4u + code*0.25u
-  op
-  ac lin 1 10k 10k
-  let gm[code] = real(i(voutp))
+
+  * One sweep serves both points, so the cell is solved once a code. A linear sweep of
+  * two points gives a single one in ngspice 45, so it takes three and skips the middle.
+  ac lin 3 10k 4meg
+  let current = i(voutp)
+  let gm[code] = real(current[0])
 
   * delay from the phase of i(voutp) against the pins, positive for a lagging cell
-  ac lin 1 4meg 4meg
-  let gain = i(voutp)/(v(inp)-v(inn))
-  let delay[code] = -ph(gain)/(2*pi*4e6)
+  let gain = current/(v(inp)-v(inn))
+  let delay[code] = -ph(gain[2])/(2*pi*4e6)
   let code = code + 1
 end
 let gm_code0_us = 1e6*gm[0]

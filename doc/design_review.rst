@@ -41,7 +41,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who worked conc
      - The flip cancels offsets only for a 50% clock, and a 45/55 clock moved fc by about 2.5%.
      - Major
      - V_r doubled to 150 mV, long sinks, duty cycle specified at 45 to 55% and budgeted at ±0.5%.
-     - The crossing runs at 45% and 55% duty with 20 samples at slow (doc/crossings.md).
+     - The crossing runs at 45% and 55% duty with 20 samples at slow (Crossing runs). Without mismatch the duty moves nothing. With it the code moves by one LSB in seven samples and by three in the worst, whose nodes sit 120 mV below vcm, and 3 and 2 samples miss the cutoff window against 1 at 50% (listed in signoff/pending).
    * - DR-7
      - Preloading C_int while the replica still sees ±V_r/2 leaves gm·V_r·R_on on it.
      - Major
@@ -66,7 +66,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who worked conc
      - The tune range's ends lie at passive and temperature combinations that no locked corner holds.
      - Minor
      - The crossing runs include both combinations.
-     - The crossing runs in doc/crossings.md.
+     - The crossing runs (Crossing runs).
    * - R-1
      - At power-up the first bits can be decided before vbn has charged its sink gates, and a wrong MSB stays, while every bench started from a settled operating point.
      - Major
@@ -86,11 +86,11 @@ The plan was reviewed before any circuit was drawn, by reviewers who worked conc
      - At ff, 1.98 V, 85 C with high passives the first cut calibrated to 4.367 MHz, and the error grew with temperature and with the passives, outside the replica's view.
      - Blocker
      - A split run (cutoff_split, below) compared the filter's cutoff with gm over the MIM-only node capacitance at fixed codes 32 and 58 over 18 points each. On the first cut it spread 7.2 and 8.2 points, mostly from the cells' delay (2.4 to 2.9 ns), with the common mode adding 2 points at code 58. The delay was cut at its cause (FC-9 of the cell, PR-4), the common mode held by the new CMFB (FC-2) and N2 and N3 made MIM-dominated by the retrim (FC-12). The same split on the second cut with its first amplifier spread 1.6 and 2.2 points; it was not run again on the final amplifier, which changes no device of the signal path. The locked corner fast_high_passives holds every row.
-     - Row cutoff at fast_high_passives (4.076 MHz); the split run, `PYTHONPATH=python python3 -m powtune.cutoff_split`, recorded in doc/failures.md.
+     - Row cutoff at fast_high_passives (4.076 MHz); the split run, `PYTHONPATH=python python3 -m powtune.cutoff_split`, recorded in the design failure notes.
    * - FC-2
      - At fast, mismatch seed 13 gave THD -35.6 dB with every node 110 mV low, because the triode CMFB had about 82 mV of common mode per uA of imbalance.
      - Major
-     - The triode sense stays, in voltage mode: two stacks of ten short devices feed a tracked sense current, so the sense drop is a fixed share of the triode's overdrive. NMOS followers and a source-degenerated NMOS pair with a PMOS mirror load make an amplifier whose high-impedance output drives the top sources' gates, with a lag network (RZ and a PMOS gate capacitor) for the crossover and a load resistor to the reference line vbpt for a finite DC gain (about 10 mV per uA at fast), so that the three cells on N1 do not fight over their offsets. A first version with a diode load and a mirror ratio of ten set the common mode by the mirror's one-finger device and spread it over 500 mV in 20 samples (doc/failures.md).
+     - The triode sense stays, in voltage mode: two stacks of ten short devices feed a tracked sense current, so the sense drop is a fixed share of the triode's overdrive. NMOS followers and a source-degenerated NMOS pair with a PMOS mirror load make an amplifier whose high-impedance output drives the top sources' gates, with a lag network (RZ and a PMOS gate capacitor) for the crossover and a load resistor to the reference line vbpt for a finite DC gain (about 10 mV per uA at fast), so that the three cells on N1 do not fight over their offsets. A first version with a diode load and a mirror ratio of ten set the common mode by the mirror's one-finger device and spread it over 500 mV in 20 samples (Design failures). Under mismatch the nodes still spread, with a sigma of 30 to 37 mV at the calibrated code over the 20 samples at slow. A split by device group puts the amplifier's load mirror and the vbpt diode first, weighed against a sense gain of 0.15 to 0.17, so the offsets after the sense count six times at the node. A longer RL and a longer load mirror were tried and reverted, and the own rows stay pending (Design failures, node common mode under mismatch).
      - Own rows node_cm, replica_cm, cm_systematic and out_cm_mismatch; calibrate prints out_offset_mv.
    * - FC-3
      - Noise at fast under mismatch reached 305 uVrms.
@@ -121,7 +121,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who worked conc
      - At fast, vtune rose to 2.3 V when the code first stepped.
      - Minor
      - The cause is the channel charge of tune_gen's long sink MN2, drawn from its floating drain as it turns on. A 1 uA bleed (RBL) keeps the diode stack conducting; vtune stays below 1.45 V at tt, slow and fast, and the cells' G, loaded by 2 pF of switch gates, stays within 40 mV of A.
-     - Scratch start-up runs recorded in doc/failures.md.
+     - Scratch start-up runs recorded in the design failure notes.
    * - FC-9
      - At slow, code 63, the tune sink left saturation; the DAC output sat under its stated compliance; the worst step at slow was 2.6%.
      - Minor
@@ -136,7 +136,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who worked conc
      - Documents claimed more than the files showed.
      - Minor
      - The review table, the README and the cell notes were corrected to what the files show.
-     - This page, README and doc/cells.md.
+     - This page, the README and Cells and their ports.
    * - FC-12
      - The group delay rose towards the cutoff, 3.8 ns of variation to 3 MHz at tt.
      - Minor
@@ -165,5 +165,5 @@ The plan was reviewed before any circuit was drawn, by reviewers who worked conc
    * - PR-5
      - The plan's run length would not fit CI in 30 minutes.
      - Major
-     - The transient ends at 26 us; one calibrate run takes about 2.5 to 4 minutes on one thread.
+     - The transient ends at 26 us. Both decks solve with KLU, the small-signal deck's operating point is seeded from the transient's last half signal period, and the gm_cell bench solves each code once. One calibrate run took 3 min 41 s on one thread before and 2 min 27 s to 2 min 41 s after (tt and slow, `signoff sim ... calibrate --samples 0 -j 1`, with other runs sharing the machine), with the same code and figures within a few parts in 10^4.
      - CI time, in the closing figures.

@@ -36,6 +36,11 @@ BIAS_PROBES = " ".join(f"v({line})" for line in BIAS_LINES)
 COMMON_MODES = [("xip.xcal.ginp", "xip.xcal.ginn"), ("xip.n1p", "xip.n1n"), ("xip.n2p", "xip.n2n"), ("outp", "outn")]
 COMMON_MODE_PROBES = " ".join(f"(v({positive})+v({negative}))/2" for positive, negative in COMMON_MODES)
 
+# The small-signal deck also holds other codes than the one the transient ends on, so the
+# buffered code lines and the tune DAC are left out of its nodesets. Held at another code's
+# levels they stop Newton, or leave a switch node of the DAC at a wrong but tolerated voltage.
+CODE_NODES = re.compile(r"xip\.(d[0-5](_b)?|xdac\..*)")
+
 OP_NODES = {
     "vcm": "xip.vcm",
     "n1p": "xip.n1p", "n1n": "xip.n1n", "n2p": "xip.n2p", "n2n": "xip.n2n", "n3p": "outp", "n3n": "outn",
@@ -110,10 +115,19 @@ afrom_logic [d_code0 d_code1 d_code2 d_code3 d_code4 d_code5 d_done d_run d_driv
 .model to_logic adc_bridge(in_low={0.3 * vdd} in_high={0.7 * vdd} rise_delay=10p fall_delay=10p)
 .model from_logic dac_bridge(out_low=0 out_high={vdd} t_rise=200p t_fall=200p)
 .model sar_cal d_cosim(simulation="{COSIM}" delay=10p)
+.option klu
 
 .control
 save v(outp) v(outn) v(done) v(run) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(vtune) v(xip.vthp) v(xip.vthn) v(vdd_source) i(vsupply) {BIAS_PROBES} v({PLATES[0]}) v({PLATES[1]}) v(xip.gop) v(xip.gon) v(xip.vcm) v(xip.xcal.ginp) v(xip.xcal.ginn) v(xip.n1p) v(xip.n1n) v(xip.n2p) v(xip.n2n)
+* Node voltages half a signal period before the end and at the end, for the small-signal
+* deck's seed. The stop falls on a clock edge, a breakpoint already, so it adds no time point.
+* ngspice reports the pause as too many iterations without convergence, which it is not.
+stop when time > {STOP - 0.5 / SIGNAL_HZ:g}
 tran 0.5n {STOP} 0 5n
+wrnodev {folder}/half.ic
+delete all
+resume
+wrnodev {folder}/final.ic
 wrdata {folder}/output.txt v(outp)-v(outn)
 wrdata {folder}/supply.txt v(vdd_source)*(-i(vsupply))
 wrdata {folder}/logic.txt v(done) v(run) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(vtune)
@@ -148,6 +162,12 @@ vhold_flip flip 0 0
 vhold_hold hold 0 0
 vhold_latch latch 0 0
 
+* Operating point seeded from the end of the calibration transient. Newton stops anywhere
+* within reltol of the seed, and at the default 1e-3 that visibly moves the cutoff and group
+* delay of a mismatch sample against the gmin-stepped solution, so the deck solves to 1e-4.
+.include {folder}/seed.spice
+.option klu reltol=1e-4
+
 .control
 op
 let vtune_found = v(vtune)
@@ -155,7 +175,10 @@ echo "vtune_found_op $&vtune_found"
 {operating_point}
 ac dec 50 10k 100meg
 wrdata {folder}/ac_found.txt v(outp)-v(outn)
+* ngspice's noise analysis does not run on KLU
+option sparse
 noise v(outp,outn) vinp dec 50 1k 5meg
+option klu
 setplot noise1
 wrdata {folder}/noise.txt onoise_spectrum
 setplot op1
@@ -170,6 +193,43 @@ quit
 .endc
 .end
 """
+
+
+def node_voltages(path):
+    """The node voltages that ngspice's wrnodev wrote, by node."""
+    if not path.is_file():
+        raise BenchError(f"{path}: no such file")
+    voltages = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        line = line.strip()
+        if not line or line.startswith("*"):
+            continue
+        match = re.fullmatch(r"\.ic\s+v\((\S+)\)\s*=\s*(\S+)", line)
+        if not match:
+            raise BenchError(f"{path}:{number}: can't read '{line}'")
+        try:
+            voltages[match[1]] = float(match[2])
+        except ValueError:
+            raise BenchError(f"{path}:{number}: not a number in '{line}'") from None
+        if not np.isfinite(voltages[match[1]]):
+            raise BenchError(f"{path}:{number}: value is not finite")
+    return voltages
+
+
+def seed(records, path):
+    """Nodesets of the IP's inner nodes, the mean of the transient's records half a signal period apart.
+
+    The signal and its odd harmonics cancel in the mean, so the seed lies close to the
+    operating point and keeps the symmetry of the differential nodes.
+    """
+    first, second = (node_voltages(record) for record in records)
+    if first.keys() != second.keys():
+        raise BenchError(f"{records[0]} and {records[1]} hold different nodes")
+    nodesets = [f".nodeset v({node})={(first[node] + second[node]) / 2:.6g}" for node in first
+                if node.startswith("xip.") and not CODE_NODES.fullmatch(node)]
+    if not nodesets:
+        raise BenchError(f"{records[0]} holds no node of the IP")
+    path.write_text("\n".join(nodesets) + "\n")
 
 
 def clock_duty():
@@ -346,6 +406,7 @@ def main():
     try:
         simulate(transient_deck(header, netlist, vdd, clock_duty(), folder), folder / "transient.sp")
         code, vtune_transient = transient_figures(folder, vdd, figures, failed)
+        seed([folder / "half.ic", folder / "final.ic"], folder / "seed.spice")
         text = simulate(small_signal_deck(header, netlist, vdd, code, folder), folder / "small_signal.sp")
         small_signal_figures(folder, text, vtune_transient, figures, failed)
     except (BenchError, MeasureError) as error:

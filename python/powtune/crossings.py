@@ -84,6 +84,7 @@ def main():
     parser.add_argument("--bench", action="append", choices=BENCHES, help="these benches only")
     parser.add_argument("--corner", action="append", choices=list(CORNERS), help="these crossings only")
     parser.add_argument("--no-duty", action="store_true", help="leave out the duty runs")
+    parser.add_argument("--duty-only", action="store_true", help="the duty runs alone")
     parser.add_argument("-j", "--cores", type=int, default=2)
     parser.add_argument("--dry-run", action="store_true", help="print the commands and stop")
     arguments = parser.parse_args()
@@ -94,8 +95,10 @@ def main():
         config = Path(scratch, "crossings.toml")
         config.write_text(configuration())
         out = arguments.out.resolve()
-        commands = runs(config, out, arguments.bench or BENCHES, arguments.corner or list(CORNERS),
-                        arguments.cores, not arguments.no_duty)
+        if arguments.duty_only and (arguments.no_duty or arguments.bench):
+            parser.error("--duty-only takes no --bench and no --no-duty")
+        benches = [] if arguments.duty_only else arguments.bench or BENCHES
+        commands = runs(config, out, benches, arguments.corner or list(CORNERS), arguments.cores, not arguments.no_duty)
         if arguments.dry_run:
             print(configuration())
             for _, command in commands:

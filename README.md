@@ -38,7 +38,7 @@ All figures are from the schematic (no block is drawn yet), as printed by the wh
 | Replica against filter gm, sigma at code 32 (%) | reported, at most 1.5 | | | | | 0.75 (switch stacks 0.52, injection 0.40, tune copies 0.34) | |
 | Model against transistors, group delay on the model, area | | | | | | | not built yet (signoff/pending) |
 
-Rows that are not met, and parts that are not built yet, are listed in signoff/pending with their reasons. In the worst mismatch samples (10, 16 and 18 at slow) the filter nodes and the replica's output move the same way by 90 to 270 mV, which points at the bias lines that all cells share rather than at one cell. That case has not been split by device group yet. THD and noise are taken at the calibrated code. The noise is an estimate from .noise with the search's phases held in their safe state, since ngspice has no periodic noise analysis. Both planted faults are caught: top_source_length as a miss of cmfb_stability, replica_sense_swap as a miss of the own row cmfb_loop_gain. The crossing corners that the locked corners leave out are in doc/crossings.md.
+Rows that are not met, and parts that are not built yet, are listed in signoff/pending with their reasons. In the worst mismatch samples (10, 16 and 18 at slow) the filter nodes sit 90 to 120 mV from vcm. A split by device group puts the CMFB amplifier's load mirror and bias_gen's vbpt diode first, both weighed against a sense gain of only 0.15 to 0.17, and the two repairs tried so far were reverted (Design failures, node common mode under mismatch). THD and noise are taken at the calibrated code. The noise is an estimate from .noise with the search's phases held in their safe state, since ngspice has no periodic noise analysis. Both planted faults are caught: top_source_length as a miss of cmfb_stability, replica_sense_swap as a miss of the own row cmfb_loop_gain. The crossing corners that the locked corners leave out are recorded in Crossing runs, under doc/.
 
 ## Using it
 

@@ -23,7 +23,7 @@ The clock's duty cycle is also crossed. The replica integrates for one clock per
 PYTHONPATH=python python3 -m powtune.crossings -j $(nproc)
 ```
 
-The script writes a configuration that includes signoff/powtune.toml and adds the four crossings as corners. It then runs one `signoff sim` for each bench at all four crossings without mismatch, and one for the duty runs (calibrate at slow with 20 samples and `--at duty=0.45,0.55`), with at most as many ngspice runs at once as `-j` allows. Records and logs go to build/crossings, or to the folder given by `--out`. `--bench`, `--corner` and `--no-duty` narrow the set, and `--dry-run` prints the configuration and the commands. The whole set takes about 25 minutes on 8 free cores, most of it in the 42 calibrate runs of the duty set.
+The script writes a configuration that includes signoff/powtune.toml and adds the four crossings as corners. It then runs one `signoff sim` for each bench at all four crossings without mismatch, and one for the duty runs (calibrate at slow with 20 samples and `--at duty=0.45,0.55`), with at most as many ngspice runs at once as `-j` allows. Records and logs go to build/crossings, or to the folder given by `--out`. `--bench`, `--corner`, `--no-duty` and `--duty-only` narrow the set, and `--dry-run` prints the configuration and the commands. The whole set takes about 25 minutes on 8 free cores, most of it in the 42 calibrate runs of the duty set.
 
 The script exits non-zero when a run gives no value, and also when a netlist, deck or configuration of the tree changes during a run. The decks read the upper levels (spice/*.spice) from the tree while they run, so an edit during the runs would mix two designs in one record. Keep the tree still until the runs are done.
 
@@ -31,7 +31,7 @@ Note that `signoff sim` judges every row at the corners it is given, including r
 
 ## Results
 
-All figures are from the schematic netlists (simulated with junction areas and estimated wire loads), without mismatch unless stated. The set was first run on the design of commit 984e885 with `-j 8 --out /tmp/runs/crossings`. The common-mode amplifier of gm_cell and the top-source reference of bias_gen were then redesigned (commit 8d0067a), so gm_cell, cmfb and calibrate were run again on the circuit of commit ae0ba71 with `--no-duty --bench gm_cell --bench cmfb --bench calibrate -j 8 --out /tmp/runs/crossings_final`. The tables of those three benches give the final circuit. tune_dac, cal_ladder, comparator and integrator did not change and keep the figures of the first run. The duty runs were made on the first circuit only. A value marked (miss) misses the row named beside it, and (stretch miss) misses a stretch row, which gates nothing.
+All figures are from the schematic netlists (simulated with junction areas and estimated wire loads), without mismatch unless stated. The set was first run on the design of commit 984e885 with `-j 8 --out /tmp/runs/crossings`. The common-mode amplifier of gm_cell and the top-source reference of bias_gen were then redesigned (commit 8d0067a), so gm_cell, cmfb and calibrate were run again on the circuit of commit ae0ba71 with `--no-duty --bench gm_cell --bench cmfb --bench calibrate -j 8 --out /tmp/runs/crossings_final`. The tables of those three benches give the final circuit. tune_dac, cal_ladder, comparator and integrator did not change and keep the figures of the first run. The duty runs were made on the first circuit and again on the final one. A value marked (miss) misses the row named beside it, and (stretch miss) misses a stretch row, which gates nothing.
 
 Every block works at all four crossings. On the final circuit only the output resistance (output_resistance) is missed there, as it is at the locked corners. On the first circuit the common-mode loops' phase margin was missed at slow_low_passives_cold (36 degrees); the final amplifier gives 58.9 degrees there.
 
@@ -130,22 +130,22 @@ Final circuit, /tmp/runs/crossings_final/calibrate. The code spans 14 to 39 over
 
 ### Clock duty at slow with mismatch
 
-These runs were made on the first circuit (commit 984e885), whose common-mode feedback spread the nodes over hundreds of mV in the mismatch samples; they have not been repeated on the final circuit, which stands in signoff/pending. Each duty ran calibrate at slow with the 20 fixed-seed mismatch samples. The first attempt is void (/tmp/runs/crossings/duty_void), because the upper levels in the tree were edited while it ran. The duty runs were then made from an export of the same commit. The 45% records are in /tmp/runs/crossings/duty. At 55% two samples of that run (6 and 7) hit the bench's 15-minute limit while the machine carried other runs, so 55% was run again with 4 runs at once (/tmp/runs/crossings/duty_055), and all 20 samples gave figures.
+Each duty ran calibrate at slow with the 20 fixed-seed mismatch samples, on the final circuit (the tree of commit a2762d7, whose cells are those of ae0ba71), with `--duty-only -j 4 --out /tmp/runs/crossings_duty`. The 50% column is a run of the same bench on the same tree, `signoff sim signoff/powtune.toml calibrate --corner slow --samples 20 -j 8 --out /tmp/runs/slow20`. All 60 runs gave figures.
 
-| Figure | Limit (row) | 45% | 55% |
-|---|---|---|---|
-| Samples with figures | | 20 of 20 | 20 of 20 |
-| Codes | | 29 to 36 | 29 to 36 |
-| Lowest cutoff (MHz) | at least 3.72 (cutoff_mismatch) | 2.265 (miss) | 2.265 (miss) |
-| Highest cutoff (MHz) | at most 4.28 (cutoff_mismatch) | 4.333 (miss) | 4.333 (miss) |
-| Samples outside 3.72 to 4.28 MHz | | 5 (samples 4, 10, 16, 17, 18) | 5 (the same) |
-| Worst THD (dB) | at most -40 (thd_mismatch) | -23.72 (miss) | -24.03 (miss) |
-| Samples above -40 dB | | 13 | 13 |
-| Worst node common mode (mV) | within 25 (out_cm_mismatch) | -278.3 (miss) | -277.8 (miss) |
-| Samples outside 25 mV | | 20 | 20 |
-| Highest noise (uVrms) | at most 300 (noise) | 237.2 | 237.2 |
-| Largest vtune disagreement of the two decks (LSB) | at most 0.25 (the bench's own check) | 0.209 | 0.237 |
+| Figure | Limit (row) | 45% | 50% | 55% |
+|---|---|---|---|---|
+| Codes | | 31 to 35 | 31 to 35 | 31 to 36 |
+| Lowest cutoff (MHz) | at least 3.72 (cutoff_mismatch) | 3.545 (miss) | 3.545 (miss) | 3.545 (miss) |
+| Highest cutoff (MHz) | at most 4.28 (cutoff_mismatch) | 4.236 | 4.236 | 4.236 |
+| Samples outside 3.72 to 4.28 MHz | | 3 (samples 10, 13, 18) | 1 (sample 10) | 2 (samples 10, 13) |
+| Worst THD (dB) | at most -40 (thd_mismatch) | -23.03 (miss) | -23.03 (miss) | -23.03 (miss) |
+| Samples above -40 dB | | 6 | 6 | 6 |
+| Worst node common mode (mV) | within 25 (out_cm_mismatch) | -120.5 (miss) | -120.3 (miss) | -120.2 (miss) |
+| Samples outside 25 mV | | 16 | 16 | 16 |
+| Replica's common mode at the end of a window (mV) | | -265.6 to 48.4 | -265.9 to 48.5 | -266.1 to 48.6 |
+| Highest noise (uVrms) | at most 300 (noise) | 231.9 | 231.5 | 231.5 |
+| Largest vtune disagreement of the two decks (LSB) | at most 0.25 (the bench's own check) | 0.022 | 0.021 | 0.023 |
 
-Without mismatch both duties give code 34 and 3.987 MHz, as at 50%. The mismatch run of slow at 50% duty (/tmp/runs/m/mm_slow, same cells and seeds) gives the same misses. Against it the duty moves the code by one LSB in two samples at each end (3 and 19 at 45%, 3 and 18 at 55%) and leaves the others unchanged. Its sample 6 fails on the bench's vtune check (0.359 LSB), which passes at both duties. The misses therefore come from mismatch and not from the duty cycle.
+Without mismatch both duties give code 34 and 3.987 MHz, as at 50%. Under mismatch the duty moves the code by one LSB in seven samples, and by three in sample 18 (31 at 45%, 34 at 50%, 35 at 55%), whose filter nodes sit 120 mV below vcm. The replica's offset cancels between the two halves of the window only as far as the halves are equal, so the larger the replica's common-mode error, the more the duty counts. Sample 13 sits at 3.722 MHz at 50% and falls to 3.640 MHz at both duties, and sample 18 to 3.588 MHz at 45%. The misses therefore come from the common-mode spread under mismatch (Design failures, node common mode under mismatch), which the duty then widens. They are listed in signoff/pending.
 
-Under mismatch at slow the filter stops working properly in its worst samples. In samples 4, 10, 16 and 18 the worst filter node sits 228 to 278 mV below vcm and the replica's output common mode is 262 to 294 mV below it, the group-delay variation to 3 MHz is 20 to 36 ns instead of about 1 ns, and the cutoff is 2.26 to 3.21 MHz except in sample 4 (4.33 MHz). Every one of the 20 samples has a node more than 25 mV from vcm. The row cutoff_mismatch of the specification and the rows thd_mismatch and out_cm_mismatch are missed at both duties.
+On the first circuit (commit 984e885) the same runs put five samples outside the cutoff window at both duties, with nodes up to 278 mV from vcm (/tmp/runs/crossings/duty and /tmp/runs/crossings/duty_055).

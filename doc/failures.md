@@ -98,3 +98,10 @@ With RL tied to bias_gen's own replica diode, the seven cells' pt nodes pulled t
 
 ## Amplifier tail without headroom at slow
 With 8/2 followers and a 2.5/4 pair, both needing about 0.75 V of gate-source voltage below a sense node 50 mV under vdd, the tail had 17 mV across it at slow and carried 2 uA instead of 6.25. The top sources carried a third of their current and the slow corner calibrated to code 63. The follower (16/1) and pair (20/1) are now wide and short, and a resistor between the two halves' sources (RDEG) keeps the pair's transconductance low. The tail now has 130 mV at slow.
+
+## Node common mode set by the amplifier's offsets under mismatch (open)
+In the 20 mismatch samples at slow the filter nodes sit up to 120 mV from vcm. We took the operating point at each sample's calibrated code (scratch .op runs from the calibrate bench's small-signal decks, circuit of commit ae0ba71) and got a sigma of 30, 34 and 37 mV at N1, N2 and N3. Switching the mismatch off group by group in the worst sample (10) left 40 mV at N3 from the load mirror ML1/ML2 alone and 51 mV on every node from bias_gen, 20 mV of it from the vbpt diode MQX. The pair, the followers, the top sources and the triode stacks gave 2 to 8 mV each.
+
+The cause is where the gain sits. The triode stacks drop only 60 to 110 mV, because at slow the follower and the pair need about 1.45 V of gate-source voltage below the sense node. The sense therefore turns a node shift into only 0.15 to 0.17 of itself at cm, and every offset after it counts six times at the node. ML's offset counts four times more again, since its transconductance (91 uS at tt) is set against the degenerated pair's 21 uS. An error on vbpt reaches the node divided by the gain from node to pt, which RL sets to about 0.24.
+
+Two repairs were tried and reverted. A longer RL (0.35/180) brought the sigma to 16, 22 and 28 mV, but the replica's common mode at the end of the first window reached -30 mV at tt, -72 mV at slow and -135 mV at fast_high_passives (calibrate bench at the four corners, scratch run), because its higher DC gain winds pt up during the preload. With ML at 20/4 as well the sigma fell to 14, 17 and 20 mV, but pd then sits 0.13 V below pt and the mirror's drain mismatch put +8 mV of systematic common mode on every node at tt. RL at 0.35/600 left N3 at 26 mV, which is the floor that the amplifier's input offsets set over the sense gain. A sense with its gain ahead of those offsets is needed, for example a cascoded triode stack whose current is compared at pt, and cells that share one loop on each node so that a high gain does not make them fight.
