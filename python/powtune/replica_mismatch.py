@@ -202,6 +202,7 @@ rtune itune 0 20meg
 vinp inps 0 dc {VCM} ac 0.5
 vinn inns 0 dc {VCM} ac -0.5
 {cells}
+.option klu
 
 .control
 set num_threads=1

@@ -16,7 +16,7 @@ Powtune is a third-order Bessel gm-C low-pass filter on SKY130 that tunes its ow
 
 ## Results
 
-All figures are from the schematic (no block is drawn yet), as printed by the whole sign-off run `signoff run signoff/powtune.toml -j 8` of the circuit of commit ae0ba71 (benches calibrate, cmfb, gm_cell and replica_mismatch). The slow corner is ss, 1.62 V, -20 C with high passives, fast is ff, 1.98 V, 85 C with low passives, and fast_high_passives is ff, 1.98 V, 85 C with high passives. Mismatch columns give the range over the 20 fixed-seed samples, with the worst sample named.
+All figures are from the schematic (no block is drawn yet), as printed by the whole sign-off run `signoff run signoff/powtune.toml -j 8` of the circuit of commit ae0ba71 (benches calibrate, cmfb, gm_cell and replica_mismatch). The same circuit under the faster benches of commit 1150018, run by `.ci/run` from a clean clone, printed the same figures to the digits shown. The slow corner is ss, 1.62 V, -20 C with high passives, fast is ff, 1.98 V, 85 C with low passives, and fast_high_passives is ff, 1.98 V, 85 C with high passives. Mismatch columns give the range over the 20 fixed-seed samples, with the worst sample named.
 
 | Figure | Limit | tt | slow | fast | fast_high_passives | 20 samples at slow | 20 samples at fast |
 |---|---|---|---|---|---|---|---|
