@@ -2,33 +2,19 @@ import pytest
 
 from powtune.calibrate import BenchError, seed
 
-HALF = """* Intermediate Transient Solution
-* Circuit: * powtune calibration transient
-* Recorded at simulation time: 2.35001e-05
-.ic v(vdd) = 1.79957
-.ic v(clock_in) = 1.79861
-.ic v(xip.n1p) = 0.3
-.ic v(xip.n1n) = 0.6
-.ic v(xip.xbias.mrs[3]) = 0.88102
-.ic v(xip.d0) = 1.79957
-.ic v(xip.d0_b) = 1.31038e-08
-.ic v(xip.d5_b) = 1.79957
-.ic v(xip.xdac.c0) = 0.697451
-"""
+def wrnodev(time, nodes):
+    """A record as ngspice's wrnodev writes it."""
+    lines = ["* Intermediate Transient Solution", "* Circuit: * powtune calibration transient",
+             f"* Recorded at simulation time: {time}"]
+    return "\n".join(lines + [f".ic v({node}) = {value}" for node, value in nodes.items()]) + "\n"
 
-FINAL = """* Intermediate Transient Solution
-* Circuit: * powtune calibration transient
-* Recorded at simulation time: 2.6e-05
-.ic v(vdd) = 1.79957
-.ic v(clock_in) = 0.000318515
-.ic v(xip.n1p) = 0.6
-.ic v(xip.n1n) = 0.3
-.ic v(xip.xbias.mrs[3]) = 0.88104
-.ic v(xip.d0) = 1.79957
-.ic v(xip.d0_b) = 1.31038e-08
-.ic v(xip.d5_b) = 1.79957
-.ic v(xip.xdac.c0) = 0.697451
-"""
+
+# Outside the IP, or code lines and DAC nodes, which the seed leaves out
+FIXED = {"xip.d0": 1.79957, "xip.d0_b": 1.31038e-08, "xip.d5_b": 1.79957, "xip.xdac.c0": 0.697451}
+HALF = wrnodev(2.35001e-05, {"vdd": 1.79957, "clock_in": 1.79861, "xip.n1p": 0.3, "xip.n1n": 0.6,
+                             "xip.xbias.mrs[3]": 0.88102, **FIXED})
+FINAL = wrnodev(2.6e-05, {"vdd": 1.79957, "clock_in": 0.000318515, "xip.n1p": 0.6, "xip.n1n": 0.3,
+                          "xip.xbias.mrs[3]": 0.88104, **FIXED})
 
 
 def records(folder, half=HALF, final=FINAL):
