@@ -47,11 +47,13 @@ use one.} 1960 1285 0 0 0.25 0.25 {}
 T {Common-mode feedback} 2640 1240 0 0 0.35 0.35 {}
 T {The triode stacks MC1 (gates on cmp) and MC2 (gates on cmn) run from vdd to cm, ten
 2.5/0.15 devices each. They are stacked for area, as one short device would mismatch by
-7 mV. MC3 (4/8) sinks the sense current from vbs, which tracks the triode overdrive, so
-the sense drop is about a quarter of the overdrive at every corner.
+7 mV. MC3 (6/8) sinks one and a half times bias_gen's sense current from vbs, which tracks
+the triode overdrive. The stacks drop 94 mV at slow, 186 at tt and 288 at fast, so a node
+shift moves cm more than the amplifier's offsets do. At twice the current a stack under
+mismatch saturates at slow, cm falls to vss and the node latches high.
 The followers MF1 (cm) and MF2 (cmr) run at 1.25 uA on MF3 and MF4 (5/4, one 5 um unit
 on vbt) and shift both down to where an NMOS pair works. The sense nodes sit only
-about 50 mV under vdd, so the followers (16/1) and the pair MA and MB (20/1) are wide and
+about 0.1 V under vdd at slow, so the followers (16/1) and the pair MA and MB (20/1) are wide and
 short. In weak inversion their gate-source voltage is low, and the tails keep their
 headroom at slow. The pair's transconductance is set by RDEG (0.35/87, about 85 kOhm)
 between the sources taa and tab of the two halves rather than by its length. It comes to
@@ -62,9 +64,9 @@ wide so that pd sits at the top sources' gate voltage and the two drains see the
 voltage at balance, which keeps the systematic offset out.
 The amplifier's output pt is a high-impedance node. A diode load there would pass the
 whole top current through a one-finger mirror, whose mismatch would move the output common
-mode. RL (0.35/60) ties pt to vbpt, the top-source reference from bias_gen, and sets the
-loop's DC gain to about 46 dB (10 mV per uA of imbalance at fast), so that the three
-cells on node N1 do not fight over their own offsets. RZ (0.35/20) and CZ form the lag
+mode. RL (0.35/60) ties pt to vbpt, the top-source reference from bias_gen, and holds the
+loop gain at 10 kHz to 45 dB or more at every corner (5 mV per uA of imbalance at fast), so
+that the three cells on node N1 do not fight over their own offsets. RZ (0.35/20) and CZ form the lag
 network, with its zero near 1.3 MHz. CZ is the gate of MCZ (80/15, nf 4, about 6 pF),
 whose drain, source and well are on vdd. A PMOS gate is used because it is about two and a
 half times as dense as MIM.
@@ -369,7 +371,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 1980 -180 0 0 {name=M17A,M17B W=27 L=0.5 nf=1 mul
 C {sky130_fd_pr/pfet_01v8.sym} 2420 -180 0 1 {name=M18A,M18B W=27 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 2600 -320 0 0 {name=MC1[1:10] W=2.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 3000 -320 0 1 {name=MC2[1:10] W=2.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 2780 1040 0 0 {name=MC3 W=4 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2780 1040 0 0 {name=MC3 W=6 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 3080 400 0 0 {name=MF1 W=16 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 3820 400 0 1 {name=MF2 W=16 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 3080 1040 0 0 {name=MF3 W=5 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
