@@ -41,7 +41,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who worked conc
      - The flip cancels offsets only for a 50% clock, and a 45/55 clock moved fc by about 2.5%.
      - Major
      - V_r doubled to 150 mV, long sinks, duty cycle specified at 45 to 55% and budgeted at ±0.5%.
-     - The crossing runs at 45% and 55% duty with 20 samples at slow (Crossing runs). Without mismatch the duty moves nothing. With it the code moves by one LSB in seven samples and by three in the worst, whose nodes sit 120 mV below vcm, and 3 and 2 samples miss the cutoff window against 1 at 50% (listed in signoff/pending).
+     - The crossing runs at 45% and 55% duty with 20 samples at slow (Crossing runs). Without mismatch the duty moves nothing. With it the code moves by one LSB in seven samples and by no more, and every sample stays inside the cutoff window at both duties (circuit of commit 07f8716).
    * - DR-7
      - Preloading C_int while the replica still sees ±V_r/2 leaves gm·V_r·R_on on it.
      - Major
@@ -90,12 +90,12 @@ The plan was reviewed before any circuit was drawn, by reviewers who worked conc
    * - FC-2
      - At fast, mismatch seed 13 gave THD -35.6 dB with every node 110 mV low, because the triode CMFB had about 82 mV of common mode per uA of imbalance.
      - Major
-     - The triode sense stays, in voltage mode: two stacks of ten short devices feed a tracked sense current, so the sense drop is a fixed share of the triode's overdrive. NMOS followers and a source-degenerated NMOS pair with a PMOS mirror load make an amplifier whose high-impedance output drives the top sources' gates, with a lag network (RZ and a PMOS gate capacitor) for the crossover and a load resistor to the reference line vbpt for a finite DC gain (about 10 mV per uA at fast), so that the three cells on N1 do not fight over their offsets. A first version with a diode load and a mirror ratio of ten set the common mode by the mirror's one-finger device and spread it over 500 mV in 20 samples (Design failures). Under mismatch the nodes still spread, with a sigma of 30 to 37 mV at the calibrated code over the 20 samples at slow. A split by device group puts the amplifier's load mirror and the vbpt diode first, weighed against a sense gain of 0.15 to 0.17, so the offsets after the sense count six times at the node. A longer RL and a longer load mirror were tried and reverted, and the own rows stay pending (Design failures, node common mode under mismatch).
+     - The triode sense stays, in voltage mode: two stacks of ten short devices feed a tracked sense current, so the sense drop is a fixed share of the triode's overdrive. NMOS followers and a source-degenerated NMOS pair with a PMOS mirror load make an amplifier whose high-impedance output drives the top sources' gates, with a lag network (RZ and a PMOS gate capacitor) for the crossover and a load resistor to the reference line vbpt for a finite DC gain (now 5.2 mV per uA at fast, gm_cell bench), so that the three cells on N1 do not fight over their offsets. A first version with a diode load and a mirror ratio of ten set the common mode by the mirror's one-finger device and spread it over 500 mV in 20 samples (Design failures). Under mismatch the nodes spread, with a sigma of 30 to 37 mV at the calibrated code over the 20 samples at slow. A split by device group put the amplifier's load mirror and the vbpt diode first, weighed against a shallow sense, so the offsets after the sense counted several times at the node. A longer RL and a longer load mirror were tried and reverted. The sense current is now one and a half times bias_gen's (MC3 and MNR 6/8), so the stacks drop 94 mV at slow and 288 mV at fast, and the worst node sits -41 to +25 mV from vcm in the 20 samples at slow and -50 to +45 mV at fast, against -120 to +52 and -106 to +84 mV before. out_cm_mismatch and thd_mismatch stay pending (Design failures, node common mode under mismatch).
      - Own rows node_cm, replica_cm, cm_systematic and out_cm_mismatch; calibrate prints out_offset_mv.
    * - FC-3
      - Noise at fast under mismatch reached 305 uVrms.
      - Major
-     - Capacitance, gm and currents of the cells scaled by 1.35 together (strings 1/1.35, C_int and node capacitors 1.35).
+     - Capacitance, gm and currents of the cells scaled by 1.35 together (strings 1/1.35, C_int and node capacitors 1.35). One sample at fast still reached 306.8 uVrms, because its common mode moved it to code 19; with the deeper CMFB sense of FC-2 the 20 samples calibrate to codes 24 and 25 and give 268 to 287 uVrms (calibrate bench).
      - Row noise at every corner and own row noise_mismatch over 20 samples at fast.
    * - FC-4
      - The 20 samples at slow spread the calibrated cutoff with 2.6% sigma.

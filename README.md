@@ -16,29 +16,29 @@ Powtune is a third-order Bessel gm-C low-pass filter on SKY130 that tunes its ow
 
 ## Results
 
-All figures are from the schematic (no block is drawn yet), as printed by the whole sign-off run `signoff run signoff/powtune.toml -j 8` of the circuit of commit ae0ba71 (benches calibrate, cmfb, gm_cell and replica_mismatch). The same circuit under the faster benches of commit 1150018, run by `.ci/run` from a clean clone, printed the same figures to the digits shown. The slow corner is ss, 1.62 V, -20 C with high passives, fast is ff, 1.98 V, 85 C with low passives, and fast_high_passives is ff, 1.98 V, 85 C with high passives. Mismatch columns give the range over the 20 fixed-seed samples, with the worst sample named.
+All figures are from the schematic (no block is drawn yet), as printed by single-bench runs `signoff sim signoff/powtune.toml BENCH --corner C` of the circuit of commit 07f8716: calibrate at the four corners and with 20 samples at slow and at fast, cmfb and gm_cell at the four corners, and replica_mismatch with 20 samples at slow. The slow corner is ss, 1.62 V, -20 C with high passives, fast is ff, 1.98 V, 85 C with low passives, and fast_high_passives is ff, 1.98 V, 85 C with high passives. Mismatch columns give the range over the 20 fixed-seed samples, with the worst sample named.
 
 | Figure | Limit | tt | slow | fast | fast_high_passives | 20 samples at slow | 20 samples at fast |
 |---|---|---|---|---|---|---|---|
-| Cutoff after calibration (MHz) | 3.8 to 4.2 (samples at slow 3.72 to 4.28) | 3.939 | 3.987 | 3.962 | 4.076 | 3.545 (sample 10) to 4.236, one sample out | |
-| Calibrated code | | 29 | 34 | 24 | 49 | 31 to 35 | 19 to 25 |
+| Cutoff after calibration (MHz) | 3.8 to 4.2 (samples at slow 3.72 to 4.28) | 3.938 | 3.990 | 3.961 | 4.072 | 3.729 (sample 13) to 4.235; sigma 3.3% | 3.882 (sample 13) to 4.101; sigma 1.6% |
+| Calibrated code | | 29 | 34 | 24 | 49 | 32 to 35 | 24 to 25 |
 | Calibration time (cycles after reset release) | at most 120 | 39.5 | 39.5 | 39.5 | 39.5 | | |
-| THD, 0.6 Vpp differential at 200 kHz (dB) | at most -40 (stretch -48); own row -40 in samples | -49.6 | -47.0 | -44.5 | -41.0 | -47.6 to -23.0 (sample 17) | -51.1 to -30.6 |
-| Output noise, 1 kHz to 4 MHz (uVrms, .noise estimate) | at most 300; own row 300 in samples at fast | 244 | 210 | 279 | 218 | | 269 to 307 (sample 18) |
-| Supply power while filtering (mW) | at most 4 at tt | 3.91 | | | | | |
-| CMFB phase margin, worst loop (deg) | at least 45 | 63.3 | 63.9 | 62.4 | 65.2 | | |
-| CMFB loop gain at 10 kHz, worst loop (dB), own row | at least 20 | 43.3 | 42.4 | 39.4 | 41.2 | | |
-| Worst node common mode against vcm (mV), own rows | within 25 (6 without mismatch) | 1.8 | -0.7 | 5.2 | 7.0 | -120 (sample 18) to 52 | -106 (sample 18) to 84 |
-| Replica output common mode in the windows (mV), own row | within 25 | 3.4 | -3.2 | 12.8 | 14.6 | -266 to 45 | -175 to 70 |
-| Bias error at the first window (mV), own row | within 5 | 0.04 | 0.16 | -0.01 | -0.04 | | |
-| Group-delay variation, DC to 3 MHz (ns) | reported (ideal response 1.1) | 0.69 | 0.70 | 0.72 | 1.16 | 0.59 to 4.48 | 0.47 to 3.80 |
-| Output resistance a side (MOhm), own row | at least 4 | 1.26 | 1.56 | 0.91 | 0.98 | | |
-| Cell delay at 4 MHz, worst code (ns) | budget 0.7 | 0.80 | 0.75 | 0.88 | 0.89 | | |
-| Cutoff at the reset code 32, before calibration (MHz) | reported | 4.187 | 3.801 | 4.520 | 3.061 | | |
+| THD, 0.6 Vpp differential at 200 kHz (dB) | at most -40 (stretch -48); own row -40 in samples | -49.2 | -46.9 | -43.4 | -40.2 | -47.2 to -22.4 (sample 17) | -49.7 to -32.1 (sample 18) |
+| Output noise, 1 kHz to 4 MHz (uVrms, .noise estimate) | at most 300; own row 300 in samples at fast | 244 | 209 | 279 | 217 | 197 to 220 | 268 to 287 (sample 15) |
+| Supply power while filtering (mW) | at most 4 at tt | 3.97 | | | | | |
+| CMFB phase margin, worst loop (deg) | at least 45 | 56.7 | 57.5 | 58.3 | 61.9 | | |
+| CMFB loop gain at 10 kHz, worst loop (dB), own row | at least 20 | 49.6 | 50.5 | 44.9 | 46.9 | | |
+| Worst node common mode against vcm (mV), own rows | within 25 (6 without mismatch) | 0.6 | -0.1 | 2.2 | 3.2 | -41 (sample 10) to 25 | -50 (sample 18) to 45 |
+| Replica output common mode in the windows (mV), own row | within 25 | 1.2 | 2.9 | 3.4 | 5.9 | -44 to 25 | -47 to 34 |
+| Bias error at the first window (mV), own row | within 5 | 0.03 | 0.12 | -0.01 | -0.06 | | |
+| Group-delay variation, DC to 3 MHz (ns) | reported (ideal response 1.1) | 0.69 | 0.69 | 0.74 | 1.18 | 0.63 to 4.37 | 0.49 to 2.10 |
+| Output resistance a side (MOhm), own row | at least 4 | 1.27 | 1.58 | 0.91 | 0.98 | | |
+| Cell delay at 4 MHz, worst code (ns) | budget 0.7 | 0.81 | 0.76 | 0.88 | 0.89 | | |
+| Cutoff at the reset code 32, before calibration (MHz) | reported | 4.186 | 3.804 | 4.519 | 3.060 | | |
 | Replica against filter gm, sigma at code 32 (%) | reported, at most 1.5 | | | | | 0.75 (switch stacks 0.52, injection 0.40, tune copies 0.34) | |
 | Model against transistors, group delay on the model, area | | | | | | | not built yet (signoff/pending) |
 
-Rows that are not met, and parts that are not built yet, are listed in signoff/pending with their reasons. In the worst mismatch samples (10, 16 and 18 at slow) the filter nodes sit 90 to 120 mV from vcm. A split by device group puts the CMFB amplifier's load mirror and bias_gen's vbpt diode first, both weighed against a sense gain of only 0.15 to 0.17, and the two repairs tried so far were reverted (Design failures, node common mode under mismatch). THD and noise are taken at the calibrated code. The noise is an estimate from .noise with the search's phases held in their safe state, since ngspice has no periodic noise analysis. Both planted faults are caught: top_source_length as a miss of cmfb_stability, replica_sense_swap as a miss of the own row cmfb_loop_gain. The crossing corners that the locked corners leave out are recorded in Crossing runs, under doc/.
+Rows that are not met, and parts that are not built yet, are listed in signoff/pending with their reasons. The worst mismatch samples put the filter nodes 41 mV (slow, sample 10) and 50 mV (fast, sample 18) from vcm, against the own row's 25 mV, after the CMFB sense was deepened (Design failures, node common mode under mismatch). In sample 17 at slow THD is -22.4 dB because the folding nodes of three cells run out of cascode current at the signal peaks. The locked row cutoff_mismatch is met with 0.2% to spare in sample 13 at slow, where the calibrated cutoff spreads with a sigma of 3.3%, more than the replica's gm ratio (0.75%) explains. THD and noise are taken at the calibrated code. The noise is an estimate from .noise with the search's phases held in their safe state, since ngspice has no periodic noise analysis. Both planted faults are caught: top_source_length as a miss of cmfb_stability, replica_sense_swap as a miss of the own row cmfb_loop_gain. The crossing corners that the locked corners leave out are recorded in Crossing runs, under doc/.
 
 ## Using it
 

@@ -99,9 +99,22 @@ With RL tied to bias_gen's own replica diode, the seven cells' pt nodes pulled t
 ## Amplifier tail without headroom at slow
 With 8/2 followers and a 2.5/4 pair, both needing about 0.75 V of gate-source voltage below a sense node 50 mV under vdd, the tail had 17 mV across it at slow and carried 2 uA instead of 6.25. The top sources carried a third of their current and the slow corner calibrated to code 63. The follower (16/1) and pair (20/1) are now wide and short, and a resistor between the two halves' sources (RDEG) keeps the pair's transconductance low. The tail now has 130 mV at slow.
 
-## Node common mode set by the amplifier's offsets under mismatch (open)
+## Node common mode set by the amplifier's offsets under mismatch (open, in part)
 In the 20 mismatch samples at slow the filter nodes sit up to 120 mV from vcm. We took the operating point at each sample's calibrated code (scratch .op runs from the calibrate bench's small-signal decks, circuit of commit ae0ba71) and got a sigma of 30, 34 and 37 mV at N1, N2 and N3. Switching the mismatch off group by group in the worst sample (10) left 40 mV at N3 from the load mirror ML1/ML2 alone and 51 mV on every node from bias_gen, 20 mV of it from the vbpt diode MQX. The pair, the followers, the top sources and the triode stacks gave 2 to 8 mV each.
 
 The cause is where the gain sits. The triode stacks drop only 60 to 110 mV, because at slow the follower and the pair need about 1.45 V of gate-source voltage below the sense node. The sense therefore turns a node shift into only 0.15 to 0.17 of itself at cm, and every offset after it counts six times at the node. ML's offset counts four times more again, since its transconductance (91 uS at tt) is set against the degenerated pair's 21 uS. An error on vbpt reaches the node divided by the gain from node to pt, which RL sets to about 0.24.
 
-Two repairs were tried and reverted. A longer RL (0.35/180) brought the sigma to 16, 22 and 28 mV, but the replica's common mode at the end of the first window reached -30 mV at tt, -72 mV at slow and -135 mV at fast_high_passives (calibrate bench at the four corners, scratch run), because its higher DC gain winds pt up during the preload. With ML at 20/4 as well the sigma fell to 14, 17 and 20 mV, but pd then sits 0.13 V below pt and the mirror's drain mismatch put +8 mV of systematic common mode on every node at tt. RL at 0.35/600 left N3 at 26 mV, which is the floor that the amplifier's input offsets set over the sense gain. A sense with its gain ahead of those offsets is needed, for example a cascoded triode stack whose current is compared at pt, and cells that share one loop on each node so that a high gain does not make them fight.
+Two repairs were tried and reverted. A longer RL (0.35/180) brought the sigma to 16, 22 and 28 mV, but the replica's common mode at the end of the first window reached -30 mV at tt, -72 mV at slow and -135 mV at fast_high_passives (calibrate bench at the four corners, scratch run), because its higher DC gain winds pt up during the preload. With ML at 20/4 as well the sigma fell to 14, 17 and 20 mV, but pd then sits 0.13 V below pt and the mirror's drain mismatch put +8 mV of systematic common mode on every node at tt. RL at 0.35/600 left N3 at 26 mV, which is the floor that the amplifier's input offsets set over the sense gain. A sense with its gain ahead of those offsets is needed.
+
+The repair kept is a deeper sense. MC3 and bias_gen's MNR, 4/8 at first, are now 6/8, so the stacks carry one and a half times bias_gen's tracked sense current and drop 94 mV at slow, 186 mV at tt and 288 mV at fast (gm_cell bench). A scratch sweep of one stack at slow showed it saturating near 0.2 V, and the nearer the drop comes to that, the more of a node shift reaches cm. The gm_cell bench now gives 5.2 mV of node shift per uA of imbalance at fast, where the cell's notes gave 10 before. In the calibrate bench the worst node now sits -41 to +25 mV from vcm over the 20 samples at slow (sample 10) and -50 to +45 mV at fast (sample 18), against -120 to +52 and -106 to +84 mV before. The worst loop's phase margin at the four corners went from 62.4 to 56.7 degrees (cmfb bench), and THD at fast_high_passives from -41.0 to -40.2 dB (calibrate bench), because the deeper sense is less linear.
+
+Three further steps were tried in scratch .op runs, on the decks of the old circuit's 20 slow samples with netlist variants; none was kept:
+- Twice the sense current (MC3 and MNR 8/8) saturated a stack in some samples, so cm fell to vss and N2 latched at 1.3 V.
+- Driving bias_gen's sink replica from vbpt, so that an error on vbpt moves the replica and the cells together, brought the sigma with the 6/8 sense from 12, 12 and 15 mV to 8, 10 and 12 mV at N1, N2 and N3. Solved without a seed, though, the .op fell into the latch of "IP latched with its top sources off" above, and it needs a start-up path first.
+- Source resistors in the load mirror (about 16 kOhm) moved the sigma by up to 5 mV, in both directions.
+
+The rows still missed (out_cm_mismatch, thd_mismatch) stay listed. The next step is a start-up path for a replica on vbpt.
+
+## Calibrated cutoff spread at slow (open)
+Over the 20 samples at slow the calibrated cutoff has a sigma of 3.3% and reaches 3.729 MHz in sample 13, 0.2% inside the window (calibrate bench, circuit with the 6/8 sense). At fast the sigma is 1.6%. The replica_mismatch bench gives only 0.75% for the replica's gm against the filter cells' mean, so most of the spread comes from elsewhere. Scratch calibrate runs of sample 13, with the mismatch of every other device switched off (mult=1e12), gave the same code with mismatch in cal_ladder alone or in the integrator and comparator alone. With mismatch in the gm cells alone it fell to code 33 and 3.653 MHz. Of the cells' device groups only the switch stacks and the current sources moved the uncalibrated cutoff, by -3.5% and -2.8%. With those two groups in one cell at a time (renamed copies of gm_cell), the three gyrator cells xg12, xg21 and xg23 moved it by -1.4%, -1.9% and -2.1%, xg32 by -0.6%, and xgin, xgrs and the replica by less than 0.2%. With the 0.7% per-cell spread of gm that replica_mismatch implies, one cell's gm would hardly move the cutoff that far, so the gyrator cells' mismatch seems to act through more than their gm at 10 kHz, for example their output conductance or their phase at the cutoff. This is not traced further yet.
+
