@@ -16,7 +16,7 @@ Powtune is a third-order Bessel gm-C low-pass filter on SKY130 that tunes its ow
 
 ## Results
 
-All figures are from the schematic (no block is drawn yet), as printed by single-bench runs `signoff sim signoff/powtune.toml BENCH --corner C` of the circuit of commit 07f8716: calibrate at the four corners and with 20 samples at slow and at fast, cmfb and gm_cell at the four corners, and replica_mismatch with 20 samples at slow. The slow corner is ss, 1.62 V, -20 C with high passives, fast is ff, 1.98 V, 85 C with low passives, and fast_high_passives is ff, 1.98 V, 85 C with high passives. Mismatch columns give the range over the 20 fixed-seed samples, with the worst sample named.
+All figures are from the schematic (no block is drawn yet), as printed by single-bench runs `signoff sim signoff/powtune.toml BENCH --corner C` of the circuit of commit 07f8716: calibrate at the four corners and with 20 samples at slow and at fast, cmfb and gm_cell at the four corners, and replica_mismatch with 20 samples at slow. `.ci/run` from a clean clone of commit 0b46201 printed the same figures to the digits shown. The slow corner is ss, 1.62 V, -20 C with high passives, fast is ff, 1.98 V, 85 C with low passives, and fast_high_passives is ff, 1.98 V, 85 C with high passives. Mismatch columns give the range over the 20 fixed-seed samples, with the worst sample named.
 
 | Figure | Limit | tt | slow | fast | fast_high_passives | 20 samples at slow | 20 samples at fast |
 |---|---|---|---|---|---|---|---|
@@ -29,7 +29,7 @@ All figures are from the schematic (no block is drawn yet), as printed by single
 | CMFB phase margin, worst loop (deg) | at least 45 | 56.7 | 57.5 | 58.3 | 61.9 | | |
 | CMFB loop gain at 10 kHz, worst loop (dB), own row | at least 20 | 49.6 | 50.5 | 44.9 | 46.9 | | |
 | Worst node common mode against vcm (mV), own rows | within 25 (6 without mismatch) | 0.6 | -0.1 | 2.2 | 3.2 | -41 (sample 10) to 25 | -50 (sample 18) to 45 |
-| Replica output common mode in the windows (mV), own row | within 25 | 1.2 | 2.9 | 3.4 | 5.9 | -44 to 25 | -47 to 34 |
+| Replica output common mode in the windows (mV), own row | within 25 | 1.2 | 2.9 | 3.4 | 5.9 | -44 (sample 10) to 25 | -47 (sample 18) to 34 |
 | Bias error at the first window (mV), own row | within 5 | 0.03 | 0.12 | -0.01 | -0.06 | | |
 | Group-delay variation, DC to 3 MHz (ns) | reported (ideal response 1.1) | 0.69 | 0.69 | 0.74 | 1.18 | 0.63 to 4.37 | 0.49 to 2.10 |
 | Output resistance a side (MOhm), own row | at least 4 | 1.27 | 1.58 | 0.91 | 0.98 | | |
