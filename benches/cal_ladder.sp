@@ -38,6 +38,7 @@ let vcm_v = v(vcm)
 let vrn_v = v(vrn)
 let vthn_v = v(vthn)
 let ratio = (v(vthp) - v(vthn))/(v(vrp) - v(vrn))
+let ratio_error_pct = 100*(ratio/2 - 1)
 let iref_ua = -i(vrefsrc)*1e6
 let vth_final = v(vthp) - v(vthn)
 let vhalf = v(vdd)/2
@@ -49,6 +50,7 @@ echo "vcm_v = $&vcm_v"
 echo "vrn_v = $&vrn_v"
 echo "vthn_v = $&vthn_v"
 echo "ratio = $&ratio"
+echo "ratio_error_pct = $&ratio_error_pct"
 echo "iref_ua = $&iref_ua"
 
 * preload from 0 V differential

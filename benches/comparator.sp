@@ -55,7 +55,13 @@ while k < 14
 end
 let offset = (lo + hi)/2
 let offset_mv = 1000*offset
-echo "offset_mv = $&offset_mv"
+
+* An offset at the end of the search range is no measurement, so it is not printed
+if abs(offset) < 9.9m
+  echo "offset_mv = $&offset_mv"
+else
+  echo "comparator offset beyond the 10 mV search range"
+end
 
 * decision time, 1 mV and 0.1 mV beyond the offset
 alterparam vd = $&offset

@@ -31,6 +31,15 @@ xfilter inp inn n1p n1n n2p n2n outp outn n1p n1n n2p n2n outp outn
 cadcp outp 0 0.5p
 cadcn outn 0 0.5p
 
+* one more cell on the same lines, outputs held at vcm, for gm at this code
+vgmp gmps 0 dc 0.45 ac 0.5
+vgmn gmns 0 dc 0.45 ac -0.5
+rgmp gmps gmp 1k
+rgmn gmns gmn 1k
+xheld gmp gmn heldp heldn heldp heldn vbp vbpt vbpc vbn vbnc vbt vbs cmr vtn vtp vdd 0 gm_cell
+vheldp heldp 0 dc 0.45 ac 0
+vheldn heldn 0 dc 0.45 ac 0
+
 .control
 set num_threads=1
 op
@@ -55,5 +64,15 @@ let gd_dc_ns = gd_dc*1e9
 let gd_var_ns = abs(gd_3m - gd_dc)*1e9
 echo "gd_dc_ns = $&gd_dc_ns"
 echo "gd_var_ns = $&gd_var_ns"
+
+* cutoff against the prototype's 1.7557 gm/C_unit, with C_unit from N3's MIM alone (c3 = 5/6),
+* so the figure holds the device share of the nodes and the cells' delay
+let gm = real(i(vheldp)[0] - i(vheldn)[0])/2
+let c3_mim = @c.xfilter.xc3a.c1[capacitance] + @c.xfilter.xc3b.c1[capacitance] + @c.xfilter.xc3c.c1[capacitance] + @c.xfilter.xc3d.c1[capacitance]
+let fc_gm_c_hz = 1.7557*gm/(2*pi*c3_mim/(5/6))
+let gm_us = 1e6*gm
+let fc_vs_gm_c_pct = 100*(fc_hz/fc_gm_c_hz - 1)
+echo "gm_us = $&gm_us"
+echo "fc_vs_gm_c_pct = $&fc_vs_gm_c_pct"
 .endc
 .end

@@ -123,6 +123,13 @@ let ceff_pf = 1e12*charge/(v_end - v_start)
 let ceff_window_pf = 1e12*$gm_on*v_ref*(t_hold - t_run)/(v_end - v_start)
 let window_ns = 1e9*(t_hold - t_run)
 echo "ceff_pf = $&ceff_pf"
+
+* C_eff above the MIM of C_int alone: switches, the replica's outputs and the comparator
+let cmim = @c.xdut.xc1.c1[capacitance] + @c.xdut.xc2.c1[capacitance]
+let cmim_pf = 1e12*cmim
+let ceff_excess_pct = 100*(ceff_pf/cmim_pf - 1)
+echo "cmim_pf = $&cmim_pf"
+echo "ceff_excess_pct = $&ceff_excess_pct"
 echo "ceff_window_pf = $&ceff_window_pf"
 echo "window_ns = $&window_ns"
 echo "end_v = $&v_end"

@@ -71,6 +71,7 @@ let i_code1_ua = itune[1]*1e6
 let i_code32_ua = itune[32]*1e6
 let i_code63_ua = itune[63]*1e6
 let dnl_worst_lsb = vecmax(abs(step - 1))
+let step_min_lsb = vecmin(step)
 let gain_error_pct = 100*((itune[63] - itune[0])/63/unit[0] - 1)
 let offset_error_pct = 100*(itune[0]/(16*unit[0]) - 1)
 let ibref_v = v(ibref)[0]
@@ -84,6 +85,7 @@ echo "i_code0_ua = $&i_code0_ua"
 echo "i_code32_ua = $&i_code32_ua"
 echo "i_code63_ua = $&i_code63_ua"
 echo "dnl_worst_lsb = $&dnl_worst_lsb"
+echo "step_min_lsb = $&step_min_lsb"
 echo "gain_error_pct = $&gain_error_pct"
 echo "offset_error_pct = $&offset_error_pct"
 echo "ibref_v = $&ibref_v"
