@@ -3,17 +3,32 @@
 .subckt filter inp inn n1p n1n n2p n2n outp outn s1p s1n s2p s2n s3p s3n
 + vbp vbpt vbpc vbn vbnc vbt vbs cmr vtn vtp vdd vss
 
+* Every cell reaches its node through a pair of 0 V probes, which give its output current
+* in place and, unlike a device, draw no mismatch.
+
 * Source resistor and first shunt capacitor (node N1)
-xgin inp inn n1p n1n s1p s1n vbp vbpt vbpc vbn vbnc vbt vbs cmr vtn vtp vdd vss gm_cell
-xgrs n1n n1p n1p n1n s1p s1n vbp vbpt vbpc vbn vbnc vbt vbs cmr vtn vtp vdd vss gm_cell
+xgin inp inn gin_outp gin_outn s1p s1n vbp vbpt vbpc vbn vbnc vbt vbs cmr vtn vtp vdd vss gm_cell
+vprobe_gin_p gin_outp n1p 0
+vprobe_gin_n gin_outn n1n 0
+xgrs n1n n1p grs_outp grs_outn s1p s1n vbp vbpt vbpc vbn vbnc vbt vbs cmr vtn vtp vdd vss gm_cell
+vprobe_grs_p grs_outp n1p 0
+vprobe_grs_n grs_outn n1n 0
 
 * Gyrator for the series inductor (node N2)
-xg12 n2n n2p n1p n1n s1p s1n vbp vbpt vbpc vbn vbnc vbt vbs cmr vtn vtp vdd vss gm_cell
-xg21 n1p n1n n2p n2n s2p s2n vbp vbpt vbpc vbn vbnc vbt vbs cmr vtn vtp vdd vss gm_cell
-xg23 outn outp n2p n2n s2p s2n vbp vbpt vbpc vbn vbnc vbt vbs cmr vtn vtp vdd vss gm_cell
+xg12 n2n n2p g12_outp g12_outn s1p s1n vbp vbpt vbpc vbn vbnc vbt vbs cmr vtn vtp vdd vss gm_cell
+vprobe_g12_p g12_outp n1p 0
+vprobe_g12_n g12_outn n1n 0
+xg21 n1p n1n g21_outp g21_outn s2p s2n vbp vbpt vbpc vbn vbnc vbt vbs cmr vtn vtp vdd vss gm_cell
+vprobe_g21_p g21_outp n2p 0
+vprobe_g21_n g21_outn n2n 0
+xg23 outn outp g23_outp g23_outn s2p s2n vbp vbpt vbpc vbn vbnc vbt vbs cmr vtn vtp vdd vss gm_cell
+vprobe_g23_p g23_outp n2p 0
+vprobe_g23_n g23_outn n2n 0
 
 * Last shunt capacitor (node N3, the output)
-xg32 n2p n2n outp outn s3p s3n vbp vbpt vbpc vbn vbnc vbt vbs cmr vtn vtp vdd vss gm_cell
+xg32 n2p n2n g32_outp g32_outn s3p s3n vbp vbpt vbpc vbn vbnc vbt vbs cmr vtn vtp vdd vss gm_cell
+vprobe_g32_p g32_outp outp 0
+vprobe_g32_n g32_outn outn 0
 
 * Node capacitors as anti-parallel halves (N3 in quarters), trimmed so that each node's total,
 * cells' parasitics and CMFB capacitors included, follows the prototype's c1, l2 and c3 at the

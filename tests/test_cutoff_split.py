@@ -59,6 +59,20 @@ def test_flattened_moves_only_the_self_loop_inputs(ladder):
     assert lines["cw_n1p"][1:3] == ["n1p", "0"]
 
 
+def test_probed_outputs_read_as_their_nodes(ladder):
+    probed = FILTER.replace("xg32 n2p n2n outp outn", "xg32 n2p n2n g32_outp g32_outn")
+    probed = probed.replace("cw_n1p", "vprobe_g32_p g32_outp outp 0\nvprobe_g32_n g32_outn outn dc 0\ncw_n1p")
+    assert Ladder(probed).wiring == ladder.wiring
+    lines = {line.split()[0]: line.split() for line in Ladder(probed).flattened([]).splitlines()}
+    assert lines["xg32"][3:5] == ["filter_g32_outp", "filter_g32_outn"]
+    assert lines["vprobe_g32_p"][1:] == ["filter_g32_outp", "outp", "0"]
+
+
+def test_filter_source_other_than_a_probe_fails():
+    with pytest.raises(BenchError, match="not a 0 V probe"):
+        Ladder(FILTER.replace("cw_n1p", "vbad n1p n1n 0.1\ncw_n1p"))
+
+
 def test_cell_fed_from_no_node_fails():
     with pytest.raises(BenchError, match="neither"):
         Ladder(FILTER.replace("xg21 n1p n1n", "xg21 n1p vbp"))

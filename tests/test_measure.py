@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from powtune.measure import (MeasureError, average, cutoff_hz, group_delay_s, group_delay_variation_s,
-                             integrated_noise, read_table, thd_db, worst)
+                             integrated_noise, minimum, read_table, thd_db, transconductance, worst)
 
 
 def bessel3(freq, fc):
@@ -251,6 +251,94 @@ def test_average_refuses_garbled_input():
         average(time[::-1], np.ones(11), 0, 1)
     with pytest.raises(MeasureError, match="match"):
         average(time, np.ones(10), 0, 1)
+
+
+# Least value in a window
+
+def starved(time, peak):
+    """A cascode current of 60 uA less a signal current of the given peak at 200 kHz."""
+    return 60e-6 - peak * np.sin(2 * np.pi * 200e3 * time)
+
+
+def test_minimum_of_a_sine_is_its_trough():
+    time = uneven_time(10e-6, 4000)
+    assert minimum(time, starved(time, 46e-6), 0, 10e-6) == pytest.approx(14e-6, abs=0.05e-6)
+
+
+def test_minimum_takes_the_starved_column_in_both_orders():
+    time = uneven_time(10e-6, 4000)
+    deep, shallow = starved(time, 50e-6), starved(time, 40e-6)
+    assert minimum(time, np.column_stack([deep, shallow]), 0, 10e-6) == pytest.approx(10e-6, abs=0.05e-6)
+    assert minimum(time, np.column_stack([shallow, deep]), 0, 10e-6) == pytest.approx(10e-6, abs=0.05e-6)
+
+
+def test_minimum_keeps_to_its_window():
+    time = np.linspace(0, 4, 5)
+    values = np.array([0.0, 4.0, 6.0, 8.0, 3.0])
+    assert minimum(time, values, 1.5, 3.5) == pytest.approx(5.0)
+    assert minimum(time, values, 0.5, 1.5) == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("values, start, stop, message", [
+    (np.ones(11), 0.8, 0.2, "empty"),
+    (np.ones(11), -0.1, 0.5, "covers"),
+    (np.ones(10), 0, 1, "one row"),
+    (np.where(np.arange(11) == 4, np.nan, 1.0), 0, 1, "finite"),
+])
+def test_minimum_refuses_garbled_input(values, start, stop, message):
+    with pytest.raises(MeasureError, match=message):
+        minimum(np.linspace(0, 1, 11), values, start, stop)
+
+
+# In-place transconductance
+
+# Six cells wired as the ladder: input and output of each as a signed node (0 is the source)
+WIRING = [((0, 1), (1, 1)), ((1, -1), (1, 1)), ((2, -1), (1, 1)), ((1, 1), (2, 1)), ((3, -1), (2, 1)), ((2, 1), (3, 1))]
+GM_CELLS = np.array([135.0, 136.0, 134.0, 135.5, 133.8, 136.2]) * 1e-6
+Y_CELLS = np.array([0.80, 0.82, 0.78, 0.81, 0.79, 0.80]) * 1e-6
+
+
+def excited(nodes):
+    """Output current, input and output voltage of each cell for the node voltages of two runs."""
+    nodes = np.asarray(nodes, dtype=complex)
+    drive = np.column_stack([sign * nodes[:, node] for (node, sign), _ in WIRING])
+    output = np.column_stack([sign * nodes[:, node] for _, (node, sign) in WIRING])
+    return drive * GM_CELLS - output * Y_CELLS, drive, output
+
+
+def test_transconductance_separates_gm_from_output_admittance():
+    # From the source, N2 lags little; from a current into N3, N2 swings against N3
+    current, drive, output = excited([[1, 0.98 - 0.01j, 0.004 + 0.008j, 0.97 - 0.02j],
+                                      [0, -0.9 + 0.05j, 1.0, -1.1 + 0.1j]])
+    gm = transconductance(current, drive, output)
+    assert gm[[0, 2, 3, 4, 5]] == pytest.approx(GM_CELLS[[0, 2, 3, 4, 5]], rel=1e-9)
+    # The terminating cell is left with the spread of y about its mean
+    assert gm[1] == pytest.approx(GM_CELLS[1], abs=0.03e-6)
+
+
+def test_transconductance_sees_a_cell_off_by_two_percent():
+    current, drive, output = excited([[1, 0.98, 0.006 + 0.008j, 0.97], [0, -0.9, 1.0, -1.1]])
+    current[:, 3] *= 1.02
+    drive_only = transconductance(current, drive, output)
+    assert drive_only[3] / GM_CELLS[3] == pytest.approx(1.02, abs=0.002)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda c, d, o: (c[:, :5], d, o), "two rows"),
+    (lambda c, d, o: (c, np.where(d == d[0, 2], np.nan, d), o), "finite"),
+    (lambda c, d, o: (c, d * [[1], [0]], o * [[1], [0]]), "neither"),
+    (lambda c, d, o: (c, np.vstack([d[0], d[0]]), np.vstack([o[0], o[0]])), "separate"),
+])
+def test_transconductance_refuses_garbled_input(change, message):
+    arrays = excited([[1, 0.98, 0.006 + 0.008j, 0.97], [0, -0.9, 1.0, -1.1]])
+    with pytest.raises(MeasureError, match=message):
+        transconductance(*change(*arrays))
+
+
+def test_transconductance_needs_a_cell_besides_the_terminating_one():
+    current, drive, output = excited([[1, 0.98, 0.006, 0.97], [0, -0.9, 1.0, -1.1]])
+    with pytest.raises(MeasureError, match="no output admittance"):
+        transconductance(current[:, [1]], drive[:, [1]], output[:, [1]])
 
 
 # Worst of a set

@@ -93,11 +93,14 @@ class Ladder:
         self.header = body[0]
         self.map = {port: "0" if port == "vss" else SENSE.get(port, port) for port in ports}
         self.body = body[1:]
+        probes = self.probes()
         self.cells, self.mims, nodes = [], [], []
         for line in self.body:
             nets, model = nets_of(line)
-            nets = [self.net(net) for net in nets]
             name = line.split()[0].lower()
+            if model == "gm_cell":
+                nets = nets[:2] + [probes.get(net.lower(), net) for net in nets[2:4]] + nets[4:]
+            nets = [self.net(net) for net in nets]
             if model == "gm_cell":
                 self.cells.append((name, (nets[0], nets[1]), (nets[2], nets[3])))
                 if (nets[2], nets[3]) not in nodes and (nets[3], nets[2]) not in nodes:
@@ -114,6 +117,19 @@ class Ladder:
 
     def net(self, net):
         return self.map.get(net.lower(), f"filter_{net}")
+
+    def probes(self):
+        """The nets that a 0 V source joins to another, as the net each one stands for."""
+        joined = {}
+        for line in self.body:
+            words = line.split()
+            if words[0][0].lower() != "v":
+                continue
+            value = [word.lower() for word in words[3:]]
+            if value not in (["0"], ["dc", "0"]):
+                raise BenchError(f"filter source {words[0]} is not a 0 V probe")
+            joined[words[1].lower()] = words[2].lower()
+        return joined
 
     def instance(self):
         return wire("xfilter", self.header, SENSE)

@@ -1,4 +1,4 @@
-"""Cutoff, group delay, THD, integrated noise and averages from ngspice results."""
+"""Cutoff, group delay, THD, integrated noise, averages and in-place gm from ngspice results."""
 
 import math
 from pathlib import Path
@@ -170,6 +170,67 @@ def average(time, signal, start, stop):
     span = np.concatenate([[start], time[inside], [stop]])
     values = np.concatenate([[np.interp(start, time, signal)], signal[inside], [np.interp(stop, time, signal)]])
     return float(trapezoid(values, span) / (stop - start))
+
+
+def minimum(time, values, start, stop):
+    """Smallest value of any column of `values` (points by columns) from start to stop.
+
+    The window's ends are interpolated, so a record with a variable step gives the same
+    minimum as a finer one where the minimum lies at an end.
+    """
+    time = _increasing(time, "time")
+    values = np.asarray(values, dtype=float)
+    if values.ndim == 1:
+        values = values[:, None]
+    if values.ndim != 2 or values.shape[0] != len(time) or values.shape[1] == 0:
+        raise MeasureError("the values must have one row per time point")
+    if not np.all(np.isfinite(values)):
+        raise MeasureError("the values must be finite")
+    if not start < stop:
+        raise MeasureError(f"the interval {start:.4g} to {stop:.4g} s is empty")
+    if start < time[0] or stop > time[-1] * (1 + 1e-12):
+        raise MeasureError(f"the record covers {time[0]:.4g} to {time[-1]:.4g} s, not {start:.4g} to {stop:.4g} s")
+    inside = (time > start) & (time < stop)
+    ends = [np.interp(edge, time, column) for edge in (start, stop) for column in values.T]
+    return float(min(np.min(values[inside]) if np.any(inside) else math.inf, *ends))
+
+
+def transconductance(current, drive, output):
+    """Each cell's gm from its output current i = gm v_in - y v_out under two excitations.
+
+    The arguments hold complex phasors, one row per excitation and one column per cell.
+    Two excitations that load a cell's output differently separate its gm from its output
+    admittance y. A cell whose input is its own output (v_in = -v_out, the terminating
+    cell) only shows gm + y, so the mean y of the other cells is taken off it. The real
+    part of gm is returned.
+    """
+    arrays = [np.asarray(array) for array in (current, drive, output)]
+    if any(array.ndim != 2 or array.shape[0] != 2 or array.shape != arrays[0].shape for array in arrays):
+        raise MeasureError("current, drive and output need two rows and one column a cell")
+    if not all(np.all(np.isfinite(array)) for array in arrays):
+        raise MeasureError("current, drive and output must be finite")
+    current, drive, output = (array.astype(complex) for array in arrays)
+    scale = np.abs(drive) + np.abs(output)
+    if np.any(scale == 0):
+        raise MeasureError("a cell sees neither an input nor an output voltage")
+    looped = np.all(np.abs(drive + output) <= 1e-9 * scale, axis=0)
+    determinant = drive[0] * output[1] - drive[1] * output[0]
+    spread = np.abs(drive[0] * output[1]) + np.abs(drive[1] * output[0])
+    if np.any(~looped & (np.abs(determinant) <= 1e-6 * spread)):
+        raise MeasureError("the two excitations do not separate gm from the output admittance of every cell")
+    gm = np.empty(current.shape[1])
+    admittance = []
+    for cell in np.nonzero(~looped)[0]:
+        matrix = np.array([[drive[0, cell], -output[0, cell]], [drive[1, cell], -output[1, cell]]])
+        solved = np.linalg.solve(matrix, current[:, cell])
+        gm[cell] = solved[0].real
+        admittance.append(solved[1].real)
+    if np.any(looped):
+        if not admittance:
+            raise MeasureError("every cell drives its own input, so no output admittance is known")
+        for cell in np.nonzero(looped)[0]:
+            gm[cell] = (current[0, cell] / drive[0, cell]).real - np.mean(admittance)
+    return gm
 
 
 def worst(values):
