@@ -88,9 +88,12 @@ ip4n 0 gon dc 0 ac 0
 
 .control
 set num_threads=1
+* The sweep must end at least a decade above the highest frequency at which a loop has gain
+set sweep_end = 2g
 let worst_margin = 1000
 let worst_gain = 1000
 let crossed = 0
+let missed = 0
 let loop = 1
 while loop le 6
   if loop = 1
@@ -144,7 +147,7 @@ while loop le 6
   * voltage injection
   alter $vprobep acmag=1
   alter $vproben acmag=1
-  ac dec 20 1k 2g
+  ac dec 20 1k $sweep_end
   let tv = -(v($nodep)+v($noden))/(v($sensep)+v($sensen))
   set voltage_plot = $curplot
 
@@ -153,7 +156,7 @@ while loop le 6
   alter $vproben acmag=0
   alter $iprobep acmag=1
   alter $iproben acmag=1
-  ac dec 20 1k 2g
+  ac dec 20 1k $sweep_end
   alter $iprobep acmag=0
   alter $iproben acmag=0
 
@@ -178,6 +181,22 @@ while loop le 6
   let fu_{$name} = -1
   meas ac fu_{$name} when tdb=0 fall=1
   let crossing = fu_{$name}
+
+  * A loop with gain at 10 kHz must cross inside the sweep, and stay below 0 dB for the
+  * last decade of it. Either miss fails the bench, since the worst margin would be unknown.
+  let reach = vecmax((tdb ge 0)*real(frequency))
+  if gain gt 0
+    if crossing le 0
+      echo "Error: cmfb loop $name keeps its gain above 0 dB up to the end of the sweep"
+      let const.missed = const.missed + 1
+    else
+      if reach gt $sweep_end/10
+        let reach_mhz = reach/1e6
+        echo "Error: cmfb loop $name has gain up to $&reach_mhz MHz, less than a decade below the end of the sweep"
+        let const.missed = const.missed + 1
+      end
+    end
+  end
   if crossing gt 0
     meas ac phase_at_fu_{$name} find tph at=crossing
     let margin = 180 + phase_at_fu_{$name}
@@ -194,7 +213,7 @@ while loop le 6
 end
 let lf_gain_db = const.worst_gain
 echo "lf_gain_db = $&lf_gain_db"
-if const.crossed gt 0
+if const.crossed gt 0 and const.missed eq 0
   let pm_deg = const.worst_margin
   echo "pm_deg = $&pm_deg"
 end
