@@ -1,4 +1,4 @@
-CELLS := gm_cell bias_gen tune_gen tune_dac cal_ladder integrator comparator
+CELLS := gm_cell bias_gen tune_gen tune_dac cal_ladder integrator comparator replica_park
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/%.spice)
 LVS_NETLISTS := $(CELLS:%=build/lvs/%.spice)
@@ -9,9 +9,10 @@ all: netlists cosim
 
 netlists: $(NETLISTS) $(LVS_NETLISTS)
 
-# xschem comments out the top cell's .subckt and ends the file with .end, which
-# would stop any deck that includes it, so both are mended here.
-MEND := sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d'
+# xschem comments out the top cell's .subckt, with the continuation lines of a long port
+# list, and ends the file with .end, which would stop any deck that includes it, so all
+# three are mended here.
+MEND := sed -e '/^\*\*\.subckt/,/^[^*]/s/^\*+/+/' -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d'
 
 # Simulation netlists, with the wire loads
 build/%.spice: xschem/%.sch

@@ -5,6 +5,7 @@ cmfb: common-mode loop gain of every filter node and of the replica, by a Tian p
 .include build/cal_ladder.spice
 .include build/integrator.spice
 .include build/comparator.spice
+.include build/replica_park.spice
 .include spice/filter.spice
 .include spice/cal.spice
 
@@ -63,7 +64,23 @@ vlatchb latch_b 0 {vdd}
 * being balanced, leaves the common-mode loop alone.
 rmid gop gon 10k
 xcal vcm vrp vrn vthp vthn gop gon rsp rsn run run_b drive drive_b flip flip_b hold hold_b
-+ latch latch_b q vbp vbpt vbpc vbn vbnc vbt vbs cmr vtn vtp vdd 0 cal
++ latch latch_b q vbp_replica vbpt vbpc_replica vbn_replica vbnc_replica vbt_replica vbs_replica cmr
++ vtn_replica vtp_replica vdd 0 cal
+
+* the replica's bias lines through its power-down switches, held on as in the search
+vpark park 0 0
+vparkb park_b 0 {vdd}
+xpark park park_b vbp vbpc vtp vbn vbnc vbt vbs vtn
++ vbp_replica vbpc_replica vtp_replica vbn_replica vbnc_replica vbt_replica vbs_replica vtn_replica
++ gop gon vdd 0 replica_park
+cw_vbp_replica vbp_replica 0 10f
+cw_vbpc_replica vbpc_replica 0 10f
+cw_vtp_replica vtp_replica 0 10f
+cw_vbn_replica vbn_replica 0 10f
+cw_vbnc_replica vbnc_replica 0 10f
+cw_vbt_replica vbt_replica 0 10f
+cw_vbs_replica vbs_replica 0 10f
+cw_vtn_replica vtn_replica 0 10f
 
 * One probe pair a loop, from each node into its sense lines. The voltage run drives
 * both lines in phase, the current run injects into both nodes in phase.

@@ -1,9 +1,9 @@
 // Successive-approximation search for the 6-bit tune code of the replica transconductor.
-// Once reset is released we hold code 32 for WAIT cycles while the bias settles, then try
-// each bit from the MSB down: SETTLE cycles of preload at the trial code, one clock period
-// of integration that is reversed at the falling edge, and one cycle on hold for the compare.
-// A bit is cleared when the comparator says the integrator ended above zero (gm too high),
-// so the search keeps the largest code whose gm is below the target. ovr_en bypasses it.
+// After reset we hold code 32 for WAIT cycles while the bias settles, then try each bit from
+// the MSB down (SETTLE cycles of preload, one period of integration reversed at the falling
+// edge, one cycle on hold for the compare), keeping the largest code whose gm is below the
+// target. Once done, hold stays high and park rises half a cycle later to power the replica
+// down, and ovr_en bypasses the search with the replica parked the same way.
 module sar_cal #(
     parameter int WAIT   = 13,
     parameter int SETTLE = 2
@@ -19,7 +19,8 @@ module sar_cal #(
     output logic       drive,
     output logic       flip,
     output logic       hold,
-    output logic       latch
+    output logic       latch,
+    output logic       park
 );
 
     localparam int LONGEST    = (WAIT > SETTLE) ? WAIT : SETTLE;
@@ -41,6 +42,8 @@ module sar_cal #(
     logic [1:0]            reset_sync;
     logic                  rst_sync_n;
     logic                  restart_n;
+    logic                  holding;
+    logic                  parked;
 
     // Reset synchroniser
     // The static override restarts the search through the same synchroniser, so leaving
@@ -64,7 +67,7 @@ module sar_cal #(
             finished  <= 1'b0;
             run       <= 1'b0;
             drive     <= 1'b0;
-            hold      <= 1'b0;
+            holding   <= 1'b0;
         end else begin
             case (state)
                 // The code stays at 0 through reset, like every other output, and the
@@ -93,14 +96,16 @@ module sar_cal #(
                 // Hold rises from the same register bank and edge as run did, so the
                 // window is one clock period with no path difference.
                 S_INTEGRATE: begin
-                    state <= S_COMPARE;
-                    drive <= 1'b0;
-                    hold  <= 1'b1;
+                    state   <= S_COMPARE;
+                    drive   <= 1'b0;
+                    holding <= 1'b1;
                 end
 
+                // After the last bit hold stays high, so C_int is already off the replica's
+                // outputs when park joins them.
                 S_COMPARE: begin
-                    run  <= 1'b0;
-                    hold <= 1'b0;
+                    run     <= 1'b0;
+                    holding <= bit_index == 3'd0;
                     if (cmp) trial[bit_index] <= 1'b0;
                     if (bit_index == 3'd0) begin
                         finished <= 1'b1;
@@ -121,19 +126,27 @@ module sar_cal #(
 
     // Mid-cycle phases
     // flip reverses the replica halfway through the window. latch waits half a cycle
-    // after hold so that C_int has reached the comparator before it decides.
+    // after hold so that C_int has reached the comparator before it decides, and park
+    // waits half a cycle after the last hold.
     always_ff @(negedge clk or negedge rst_sync_n) begin
         if (!rst_sync_n) begin
-            flip  <= 1'b0;
-            latch <= 1'b0;
+            flip   <= 1'b0;
+            latch  <= 1'b0;
+            parked <= 1'b0;
         end else begin
-            flip  <= state == S_INTEGRATE;
-            latch <= state == S_COMPARE;
+            flip   <= state == S_INTEGRATE;
+            latch  <= state == S_COMPARE;
+            parked <= finished;
         end
     end
 
     // Override
+    // ovr_en holds the search in reset, so it raises hold and park itself. They rise and
+    // fall together then, and only for the buffers' skew can the joined outputs reach the
+    // preload taps, which we accept for a static test input.
     assign code = ovr_en ? ovr_code : trial;
     assign done = ovr_en | finished;
+    assign hold = ovr_en | holding;
+    assign park = ovr_en | parked;
 
 endmodule

@@ -1,8 +1,8 @@
 * Buffers between the search logic and the analog cells
 
-.subckt logic_io code0 code1 code2 code3 code4 code5 run drive flip hold latch cmp
+.subckt logic_io code0 code1 code2 code3 code4 code5 run drive flip hold latch park cmp
 + d0 d1 d2 d3 d4 d5 d0_b d1_b d2_b d3_b d4_b d5_b
-+ run_a run_b drive_a drive_b flip_a flip_b hold_a hold_b latch_a latch_b q
++ run_a run_b drive_a drive_b flip_a flip_b hold_a hold_b latch_a latch_b park_a park_b q
 + vdd vss
 
 * Each line drives its true side through buf_2 and its complement through clkinv_1.
@@ -38,6 +38,10 @@ xinv_latch latch vss vss vdd vdd latch_b sky130_fd_sc_hd__clkinv_1
 * Decision back to the logic
 xbuf_q q vss vss vdd vdd cmp sky130_fd_sc_hd__buf_2
 
+* Replica power-down. It comes last, so that the cells above keep their mismatch draws.
+xbuf_park park vss vss vdd vdd park_a sky130_fd_sc_hd__buf_2
+xinv_park park vss vss vdd vdd park_b sky130_fd_sc_hd__clkinv_1
+
 * Wire loads, about 150 um from the placed logic and 100 um on to the cells
 cw_code0 code0 vss 15f
 cw_code1 code1 vss 15f
@@ -50,6 +54,7 @@ cw_drive drive vss 15f
 cw_flip flip vss 15f
 cw_hold hold vss 15f
 cw_latch latch vss 15f
+cw_park park vss 15f
 cw_cmp cmp vss 15f
 cw_d0 d0 vss 10f
 cw_d0_b d0_b vss 10f
@@ -73,5 +78,7 @@ cw_hold_a hold_a vss 10f
 cw_hold_b hold_b vss 10f
 cw_latch_a latch_a vss 10f
 cw_latch_b latch_b vss 10f
+cw_park_a park_a vss 10f
+cw_park_b park_b vss 10f
 cw_q q vss 5f
 .ends logic_io

@@ -1,6 +1,8 @@
+import re
+
 import pytest
 
-from powtune.calibrate import BenchError, seed
+from powtune.calibrate import BenchError, node_voltages, seed, simulate, small_signal_deck, transient_deck
 
 def wrnodev(time, nodes):
     """A record as ngspice's wrnodev writes it."""
@@ -56,3 +58,53 @@ def test_seed_needs_both_records(tmp_path):
     paths[0].unlink()
     with pytest.raises(BenchError):
         seed(paths, tmp_path / "seed.spice")
+
+
+# The search's phases after done: hold and park high, the rest low
+PARKED = {"run": 0, "drive": 0, "flip": 0, "hold": 1, "latch": 0, "park": 1}
+
+
+def test_small_signal_deck_holds_the_phases_after_done():
+    deck = small_signal_deck("header.spice", "cells.spice", 1.62, 29, PARKED)
+    holds = dict(re.findall(r"(?m)^vhold_(\w+) \w+ 0 dc (\S+)$", deck))
+    assert {name: float(level) for name, level in holds.items()} == {
+        "code0": 1.62, "code1": 0, "code2": 1.62, "code3": 1.62, "code4": 1.62, "code5": 0,
+        "run": 0, "drive": 0, "flip": 0, "hold": 1.62, "latch": 0, "park": 1.62}
+
+
+# Run folders with capitals and spaces, which ngspice's wrnodev would lowercase
+
+@pytest.fixture
+def run_folder(tmp_path):
+    folder = tmp_path / "Sign-off Runs" / "Calibrate TT"
+    folder.mkdir(parents=True)
+    for name in ("header.spice", "cells.spice", "seed.spice"):
+        (folder / name).write_text("* stand-in\n")
+    return folder
+
+
+def decks(folder):
+    header, netlist = str(folder / "header.spice"), str(folder / "cells.spice")
+    return [transient_deck(header, netlist, 1.8, 0.5), small_signal_deck(header, netlist, 1.8, 29, PARKED)]
+
+
+def test_decks_write_their_records_by_bare_names(run_folder):
+    for deck in decks(run_folder):
+        records = re.findall(r"(?m)^\s*(?:wrnodev|wrdata)\s+(\S+)", deck)
+        assert records and all("/" not in record for record in records)
+
+
+def test_decks_include_files_that_ngspice_finds_from_the_run_folder(run_folder):
+    for deck in decks(run_folder):
+        paths = re.findall(r"(?m)^\.include\s+(.*?)\s*$", deck)
+        assert paths
+        for path in paths:
+            if " " in path:
+                assert path.startswith('"') and path.endswith('"')
+            assert (run_folder / path.strip('"')).is_file(), path
+
+
+def test_records_land_in_a_run_folder_with_capitals_and_spaces(run_folder):
+    deck = "* record\nv1 a 0 1.2\nr1 a b 1k\nr2 b 0 1k\n.control\nop\nwrnodev half.ic\nquit\n.endc\n.end\n"
+    simulate(deck, run_folder / "record.sp")
+    assert node_voltages(run_folder / "half.ic") == pytest.approx({"a": 1.2, "b": 0.6})

@@ -10,7 +10,7 @@ import numpy as np
 from scipy.integrate import trapezoid
 
 from powtune.measure import (MeasureError, average, cutoff_hz, group_delay_variation_s, integrated_noise,
-                             read_table, thd_db, worst)
+                             minimum, read_table, thd_db, transconductance, worst)
 
 ROOT = Path(__file__).resolve().parents[2]
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
@@ -27,6 +27,11 @@ THD_PERIODS = 2
 SETTLING = 2e-6
 STOP = 26e-6
 DELAY_BAND_HZ = 3e6
+ADC_COMMON_MODE = 0.45
+# The two decks agree on vcm to a few uV when both park the replica, while a replica left on
+# the preload taps moves vcm by about 5 mV at tt and slow, so 0.5 mV tells the two apart with
+# a factor of ten or more on either side.
+VCM_AGREEMENT_MV = 0.5
 START_CODE = 32
 PLATES = ("xip.xcal.xintegrator.top", "xip.xcal.xintegrator.bot")
 # vbs and cmr are left out: every cell's sense and bias_gen's reference move together on them,
@@ -41,13 +46,38 @@ COMMON_MODE_PROBES = " ".join(f"(v({positive})+v({negative}))/2" for positive, n
 # levels they stop Newton, or leave a switch node of the DAC at a wrong but tolerated voltage.
 CODE_NODES = re.compile(r"xip\.(d[0-5](_b)?|xdac\..*)")
 
+# The six filter cells: their 0 V output probes, and the differential node (with its sign)
+# at their input and at their output. "source" is the filter's input.
+FILTER_CELLS = {
+    "gin": (("source", 1), ("n1", 1)),
+    "grs": (("n1", -1), ("n1", 1)),
+    "g12": (("n2", -1), ("n1", 1)),
+    "g21": (("n1", 1), ("n2", 1)),
+    "g23": (("n3", -1), ("n2", 1)),
+    "g32": (("n2", 1), ("n3", 1)),
+}
+CELL_NODES = {"source": ("inp", "inn"), "n1": ("xip.n1p", "xip.n1n"), "n2": ("xip.n2p", "xip.n2n"), "n3": ("outp", "outn")}
+GM_HZ = 10e3
+
+# Drain currents of the NMOS output cascodes, M11A and M11B on one side and M12A and M12B on
+# the other, whose least value is the top current left over on the starved side
+CASCODES = [(cell, side) for cell in FILTER_CELLS for side in ("m11", "m12")]
+
+
+def cascode_current(cell, side):
+    devices = [f"@m.xip.xfilter.x{cell}.x{side}{half}.msky130_fd_pr__nfet_01v8[id]" for half in "ab"]
+    return "+".join(devices)
+
+
 OP_NODES = {
     "vcm": "xip.vcm",
     "n1p": "xip.n1p", "n1n": "xip.n1n", "n2p": "xip.n2p", "n2n": "xip.n2n", "n3p": "outp", "n3n": "outn",
 }
 
-PORTS = "inp inn outp outn vref ibias vtune code0 code1 code2 code3 code4 code5 run drive flip hold latch cmp vdd 0"
-CONTROLS = ["code0", "code1", "code2", "code3", "code4", "code5", "run", "drive", "flip", "hold", "latch"]
+PORTS = "inp inn outp outn vref ibias vtune code0 code1 code2 code3 code4 code5 run drive flip hold latch park cmp vdd 0"
+PHASES = ["run", "drive", "flip", "hold", "latch", "park"]
+CONTROLS = [f"code{bit}" for bit in range(6)] + PHASES
+LOGIC = ["done", *CONTROLS, "vtune"]
 
 
 class BenchError(RuntimeError):
@@ -55,9 +85,9 @@ class BenchError(RuntimeError):
 
 
 def includes(header, netlist):
-    lines = [f".include {header}", f".include {netlist}"]
-    lines += [f".include {ROOT / level}" for level in LEVELS]
-    return "\n".join(lines + [f".include {KIT_CELLS}"])
+    # Quoted, since the run folder's path may hold spaces
+    paths = [header, netlist, *(ROOT / level for level in LEVELS), KIT_CELLS]
+    return "\n".join(f'.include "{path}"' for path in paths)
 
 
 def surroundings(vdd, ramped):
@@ -93,8 +123,11 @@ xip {PORTS} powtune
 """
 
 
-def transient_deck(header, netlist, vdd, duty, folder):
-    bridges = " ".join(CONTROLS)
+def transient_deck(header, netlist, vdd, duty):
+    # The wrapper's output vector: the code, done, then the phases
+    bridges = " ".join(CONTROLS[:6] + ["done"] + PHASES)
+    outputs = " ".join(f"d_{name}" for name in bridges.split())
+    cascodes = "\n".join(f"let top_{cell}_{side} = {cascode_current(cell, side)}" for cell, side in CASCODES)
     return f"""* Powtune calibration transient
 {includes(header, netlist)}
 {surroundings(vdd, ramped=True)}
@@ -110,38 +143,53 @@ voverride override 0 0
 
 * Search logic through d_cosim
 aclock_in [clock_in rst_n cmp override override override override override override override] [d_clk d_rst d_cmp d_ovr d_o0 d_o1 d_o2 d_o3 d_o4 d_o5] to_logic
-acosim [d_clk d_rst d_cmp d_ovr d_o0 d_o1 d_o2 d_o3 d_o4 d_o5] [d_code0 d_code1 d_code2 d_code3 d_code4 d_code5 d_done d_run d_drive d_flip d_hold d_latch] sar_cal
-afrom_logic [d_code0 d_code1 d_code2 d_code3 d_code4 d_code5 d_done d_run d_drive d_flip d_hold d_latch] [{bridges.replace('run', 'done run', 1)}] from_logic
+acosim [d_clk d_rst d_cmp d_ovr d_o0 d_o1 d_o2 d_o3 d_o4 d_o5] [{outputs}] sar_cal
+afrom_logic [{outputs}] [{bridges}] from_logic
 .model to_logic adc_bridge(in_low={0.3 * vdd} in_high={0.7 * vdd} rise_delay=10p fall_delay=10p)
 .model from_logic dac_bridge(out_low=0 out_high={vdd} t_rise=200p t_fall=200p)
 .model sar_cal d_cosim(simulation="{COSIM}" delay=10p)
 .option klu
 
 .control
-save v(outp) v(outn) v(done) v(run) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(vtune) v(xip.vthp) v(xip.vthn) v(vdd_source) i(vsupply) {BIAS_PROBES} v({PLATES[0]}) v({PLATES[1]}) v(xip.gop) v(xip.gon) v(xip.vcm) v(xip.xcal.ginp) v(xip.xcal.ginn) v(xip.n1p) v(xip.n1n) v(xip.n2p) v(xip.n2n)
+save {" ".join(f"{cascode_current(cell, side).replace('+', ' ')}" for cell, side in CASCODES)}
+save v(outp) v(outn) {" ".join(f"v({name})" for name in LOGIC)} v(xip.vthp) v(xip.vthn) v(vdd_source) i(vsupply) {BIAS_PROBES} v({PLATES[0]}) v({PLATES[1]}) v(xip.gop) v(xip.gon) v(xip.vcm) v(xip.xcal.ginp) v(xip.xcal.ginn) v(xip.n1p) v(xip.n1n) v(xip.n2p) v(xip.n2n)
 * Node voltages half a signal period before the end and at the end, for the small-signal
 * deck's seed. The stop falls on a clock edge, a breakpoint already, so it adds no time point.
 * ngspice reports the pause as too many iterations without convergence, which it is not.
 stop when time > {STOP - 0.5 / SIGNAL_HZ:g}
 tran 0.5n {STOP} 0 5n
-wrnodev {folder}/half.ic
+* wrnodev lowercases the path it is given, so every record goes by its bare name into the
+* run folder, where ngspice is started.
+wrnodev half.ic
 delete all
 resume
-wrnodev {folder}/final.ic
-wrdata {folder}/output.txt v(outp)-v(outn)
-wrdata {folder}/supply.txt v(vdd_source)*(-i(vsupply))
-wrdata {folder}/logic.txt v(done) v(run) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(vtune)
-wrdata {folder}/bias.txt {BIAS_PROBES}
-wrdata {folder}/plates.txt v({PLATES[0]})-v({PLATES[1]}) v(xip.vthp)-v(xip.vthn)
-wrdata {folder}/replica.txt (v(xip.gop)+v(xip.gon))/2-v(xip.vcm)
-wrdata {folder}/common_mode.txt {COMMON_MODE_PROBES}
+wrnodev final.ic
+wrdata output.txt v(outp)-v(outn)
+wrdata supply.txt v(vdd_source)*(-i(vsupply))
+wrdata logic.txt {" ".join(f"v({name})" for name in LOGIC)}
+wrdata bias.txt {BIAS_PROBES}
+wrdata plates.txt v({PLATES[0]})-v({PLATES[1]}) v(xip.vthp)-v(xip.vthn)
+wrdata replica.txt (v(xip.gop)+v(xip.gon))/2-v(xip.vcm)
+wrdata common_mode.txt {COMMON_MODE_PROBES}
+wrdata vcm.txt v(xip.vcm)
+{cascodes}
+wrdata cascodes.txt {" ".join(f"top_{cell}_{side}" for cell, side in CASCODES)}
 quit
 .endc
 .end
 """
 
 
-def small_signal_deck(header, netlist, vdd, code, folder):
+def in_place_gm(record):
+    """Control lines of one .ac point that write each filter cell's output current and the node voltages."""
+    currents = [f"let cell_{cell} = (i(v.xip.xfilter.vprobe_{cell}_p)-i(v.xip.xfilter.vprobe_{cell}_n))/2" for cell in FILTER_CELLS]
+    nodes = [f"let node_{name} = v({positive})-v({negative})" for name, (positive, negative) in CELL_NODES.items()]
+    names = [f"cell_{cell}" for cell in FILTER_CELLS] + [f"node_{name}" for name in CELL_NODES]
+    return "\n".join([f"ac lin 1 {GM_HZ:g} {GM_HZ:g}", *currents, *nodes, f"wrdata {record} {' '.join(names)}"])
+
+
+def small_signal_deck(header, netlist, vdd, code, phases):
+    """The deck at a held code, with every phase of the search held at its level in `phases` (0 or 1)."""
     def holding(value):
         bits = [(value >> bit) & 1 for bit in range(6)]
         return "\n".join(f"vhold_code{bit} code{bit} 0 dc {level * vdd}" for bit, level in enumerate(bits))
@@ -154,18 +202,19 @@ def small_signal_deck(header, netlist, vdd, code, folder):
     return f"""* Powtune small-signal deck at a held code
 {includes(header, netlist)}
 {surroundings(vdd, ramped=False)}
-* The code held into the same buffers, the other lines in their safe state
+* The code and the phases held into the same buffers at their levels after done, so that
+* the replica is parked here as in the transient
 {holding(code)}
-vhold_run run 0 0
-vhold_drive drive 0 0
-vhold_flip flip 0 0
-vhold_hold hold 0 0
-vhold_latch latch 0 0
+{chr(10).join(f"vhold_{name} {name} 0 dc {phases[name] * vdd}" for name in PHASES)}
+
+* Differential current into N3, off but for the second in-place gm run
+iinjectp 0 outp dc 0 ac 0
+iinjectn outn 0 dc 0 ac 0
 
 * Operating point seeded from the end of the calibration transient. Newton stops anywhere
 * within reltol of the seed, and at the default 1e-3 that visibly moves the cutoff and group
 * delay of a mismatch sample against the gmin-stepped solution, so the deck solves to 1e-4.
-.include {folder}/seed.spice
+.include seed.spice
 .option klu reltol=1e-4
 
 .control
@@ -174,21 +223,33 @@ let vtune_found = v(vtune)
 echo "vtune_found_op $&vtune_found"
 {operating_point}
 ac dec 50 10k 100meg
-wrdata {folder}/ac_found.txt v(outp)-v(outn)
+wrdata ac_found.txt v(outp)-v(outn)
 * ngspice's noise analysis does not run on KLU
 option sparse
 noise v(outp,outn) vinp dec 50 1k 5meg
 option klu
 setplot noise1
-wrdata {folder}/noise.txt onoise_spectrum
+wrdata noise.txt onoise_spectrum
 setplot op1
+
+* In-place gm of the filter cells, driven from the input, then from a current into N3
+{in_place_gm("cells_driven.txt")}
+alter vinp acmag=0
+alter vinn acmag=0
+alter iinjectp acmag=1u
+alter iinjectn acmag=1u
+{in_place_gm("cells_injected.txt")}
+alter iinjectp acmag=0
+alter iinjectn acmag=0
+alter vinp acmag=0.5
+alter vinn acmag=0.5
 {alter(neighbour)}
 op
 let vtune_next = v(vtune)
 echo "vtune_next_op $&vtune_next"
 {alter(START_CODE)}
 ac dec 50 10k 100meg
-wrdata {folder}/ac_start.txt mag(v(outp)-v(outn))
+wrdata ac_start.txt mag(v(outp)-v(outn))
 quit
 .endc
 .end
@@ -274,17 +335,22 @@ def echoed(text, name):
 
 
 def transient_figures(folder, vdd, figures, failed):
-    """Figures of the calibration transient. Returns the found code and the final vtune."""
-    logic = read_table(folder / "logic.txt", 18)
+    """Figures of the calibration transient, and its end state for the small-signal deck.
+
+    The end state holds the code, each phase as 0 or 1, the final vtune and the final vcm,
+    which is the mean over the last signal period, or None if its record can't be read.
+    """
+    logic = read_table(folder / "logic.txt", 2 * len(LOGIC))
     time = logic[:, 0]
+    final = {name: logic[-1, 2 * k + 1] for k, name in enumerate(LOGIC)}
     done = crossings(time, logic[:, 1], vdd / 2)
-    code = sum(int(logic[-1, 5 + 2 * bit] > vdd / 2) << bit for bit in range(6))
+    code = sum(int(final[f"code{bit}"] > vdd / 2) << bit for bit in range(6))
     figures["code"] = code
     if done:
         figures["cal_cycles"] = (done[0] - RELEASE) / PERIOD
     else:
         failed.append("done never rose")
-    windows = [t for t in crossings(time, logic[:, 3], vdd / 2) if t > RELEASE]
+    windows = [t for t in crossings(time, logic[:, 2 * LOGIC.index("run") + 1], vdd / 2) if t > RELEASE]
     if not windows:
         failed.append("no integration window was seen")
 
@@ -334,6 +400,11 @@ def transient_figures(folder, vdd, figures, failed):
             nodes = [average(time, levels[:, column], STOP - 1 / SIGNAL_HZ, STOP) for column in (3, 5, 7)]
             figures["cm_vs_replica_mv"] = 1e3 * worst([node - level for node in nodes for level in replica])
 
+        # Top current left above the signal current on the starved side of every filter cell
+        def headroom():
+            currents = read_table(folder / "cascodes.txt", 2 * len(CASCODES))
+            figures["top_current_headroom_ua"] = 1e6 * minimum(currents[:, 0], currents[:, 1::2], settled, end)
+
         def power():
             supply = read_table(folder / "supply.txt", 2)
             after = supply[:, 0] >= settled
@@ -345,13 +416,23 @@ def transient_figures(folder, vdd, figures, failed):
             failed.append(f"the THD record from {settled * 1e6:.2f} us would end after the transient at {STOP * 1e6:g} us")
         else:
             attempt("THD", distortion, failed)
+            attempt("top current", headroom, failed)
         attempt("power", power, failed)
         if windows:
             attempt("systematic common mode", systematic, failed)
-    return code, logic[-1, 17]
+
+    vcm = None
+    try:
+        levels = read_table(folder / "vcm.txt", 2)
+        vcm = average(levels[:, 0], levels[:, 1], STOP - 1 / SIGNAL_HZ, STOP)
+    except MeasureError as error:
+        failed.append(f"vcm: {error}")
+    phases = {name: int(final[name] > vdd / 2) for name in PHASES}
+    return {"code": code, "phases": phases, "vtune": final["vtune"], "vcm": vcm}
 
 
-def small_signal_figures(folder, text, vtune_transient, figures, failed):
+def small_signal_figures(folder, text, final, figures, failed):
+    """Figures of the small-signal deck, with the end state of the transient for the agreement."""
     def response():
         found = read_table(folder / "ac_found.txt", 3)
         start = read_table(folder / "ac_start.txt", 2)
@@ -370,11 +451,26 @@ def small_signal_figures(folder, text, vtune_transient, figures, failed):
         vcm = node["vcm"]
         levels = [(node[f"n{k}p"] + node[f"n{k}n"]) / 2 for k in (1, 2, 3)]
         figures["out_cm_mv"] = 1e3 * (levels[2] - vcm)
+        figures["out_cm_abs_mv"] = 1e3 * (levels[2] - ADC_COMMON_MODE)
         figures["out_offset_mv"] = 1e3 * (node["n3p"] - node["n3n"])
         figures["node_cm_mv"] = 1e3 * worst([level - vcm for level in levels])
 
-    # The held code must give the transient's vtune within a quarter LSB
+    # Each cell's gm against the mean of the six, from the two in-place runs
+    def cells():
+        runs = [read_table(folder / name, 3 * (len(FILTER_CELLS) + len(CELL_NODES)))
+                for name in ("cells_driven.txt", "cells_injected.txt")]
+        phasors = [run[0, 1::3] + 1j * run[0, 2::3] for run in runs]
+        node = [dict(zip(CELL_NODES, phasor[len(FILTER_CELLS):])) for phasor in phasors]
+        current = np.array([phasor[:len(FILTER_CELLS)] for phasor in phasors])
+        drive = np.array([[sign * run[into] for (into, sign), _ in FILTER_CELLS.values()] for run in node])
+        output = np.array([[sign * run[out] for _, (out, sign) in FILTER_CELLS.values()] for run in node])
+        gm = transconductance(current, drive, output)
+        for cell, value in zip(FILTER_CELLS, gm):
+            figures[f"cell_gm_dev_{cell}_pct"] = 100 * (value / np.mean(gm) - 1)
+
+    # The held levels must give the transient's vtune within a quarter LSB, and its vcm
     def agreement():
+        vtune_transient, vcm_transient = final["vtune"], final["vcm"]
         vtune_op, vtune_next = echoed(text, "vtune_found_op"), echoed(text, "vtune_next_op")
         lsb = abs(vtune_next - vtune_op)
         figures["vtune_transient_v"] = vtune_transient
@@ -382,11 +478,17 @@ def small_signal_figures(folder, text, vtune_transient, figures, failed):
         figures["vtune_error_lsb"] = abs(vtune_transient - vtune_op) / lsb if lsb > 0 else float("inf")
         if not figures["vtune_error_lsb"] <= 0.25:
             raise BenchError(f"the decks disagree on vtune by {figures['vtune_error_lsb']:.3g} LSB")
+        if vcm_transient is None:
+            raise BenchError("the transient's vcm is unknown, so the decks can't be compared on it")
+        figures["vcm_error_mv"] = 1e3 * (echoed(text, "op_vcm") - vcm_transient)
+        if not abs(figures["vcm_error_mv"]) <= VCM_AGREEMENT_MV:
+            raise BenchError(f"the decks disagree on vcm by {figures['vcm_error_mv']:.3g} mV")
 
     attempt("response", response, failed)
     attempt("noise", noise, failed)
     attempt("common mode", common_mode, failed)
-    attempt("vtune", agreement, failed)
+    attempt("in-place gm", cells, failed)
+    attempt("agreement", agreement, failed)
 
 
 def attempt(what, step, failed):
@@ -404,11 +506,11 @@ def main():
 
     # Every failure is collected, so that the figures found so far are still printed
     try:
-        simulate(transient_deck(header, netlist, vdd, clock_duty(), folder), folder / "transient.sp")
-        code, vtune_transient = transient_figures(folder, vdd, figures, failed)
+        simulate(transient_deck(header, netlist, vdd, clock_duty()), folder / "transient.sp")
+        final = transient_figures(folder, vdd, figures, failed)
         seed([folder / "half.ic", folder / "final.ic"], folder / "seed.spice")
-        text = simulate(small_signal_deck(header, netlist, vdd, code, folder), folder / "small_signal.sp")
-        small_signal_figures(folder, text, vtune_transient, figures, failed)
+        text = simulate(small_signal_deck(header, netlist, vdd, final["code"], final["phases"]), folder / "small_signal.sp")
+        small_signal_figures(folder, text, final, figures, failed)
     except (BenchError, MeasureError) as error:
         failed.append(str(error))
 

@@ -1,16 +1,16 @@
 # Cells and their ports
 
-Powtune is built from seven leaf cells drawn in xschem (xschem/CELL.sch, netlisted to build/CELL.spice by `make netlists`) and three hand-written levels in spice/. This page fixes the ports, polarities and currents that the cells agree on. Each cell's own sizes and their reasons are in its schematic.
+Powtune is built from eight leaf cells drawn in xschem (xschem/CELL.sch, netlisted to build/CELL.spice by `make netlists`) and three hand-written levels in spice/. This page fixes the ports, polarities and currents that the cells agree on. Each cell's own sizes and their reasons are in its schematic.
 
 ## Conventions
 
 - Supplies are `vdd` and `vss` on every cell that uses them. vdd is 1.62 to 1.98 V.
-- The schematic is the source of each cell. gm_cell, bias_gen and tune_gen are drawn by topology, with a text per group that gives the reasons for its sizes. tune_dac, cal_ladder, integrator and comparator are still symbols on a grid with a reason beside each device. `make netlists` writes the simulation netlists build/CELL.spice and the LVS netlists build/lvs/CELL.spice.
+- The schematic is the source of each cell. gm_cell, bias_gen, tune_gen and replica_park are drawn by topology, with a text per group that gives the reasons for its sizes. tune_dac, cal_ladder, integrator and comparator are still symbols on a grid with a reason beside each device. `make netlists` writes the simulation netlists build/CELL.spice and the LVS netlists build/lvs/CELL.spice.
 - Port order is the order in the tables below, and xschem keeps it by the order of the pin symbols.
 - Every transistor has ad, as, pd and ps (the kit symbols' defaults do this), in both netlists.
-- Repeated units are one symbol each. The parts of a split device carry all their names (M1A,M1B or M5A,M5B,M5C,M5D), and a series stack is an instance array whose inner nodes are a bus (MS1[1:4] runs from t1p through ms1[1:3] to t1n). The netlists name the devices M1A, M1B and MS1[1] to MS1[4].
+- Repeated units are one symbol each. The parts of a split device carry all their names (M1A,M1B or M5A,M5B,M5C,M5D), and a series stack is an instance array whose inner nodes are a bus (MS1[1:4] runs from t1p through ms1[1:3] to t1n). The netlists name the devices M1A, M1B and MS1[1] to MS1[4]. Switches that repeat across several lines are an instance array on a bus of those lines (MNN[1:5] in replica_park on vbn,vbnc,vbt,vbs,vtn).
 - Wire loads are capacitors to vss, sized from the routing length we expect (about 0.1 fF/um, 1 fF minimum). In the drawn cells they are parax_cap symbols with lvs_ignore=open, so the LVS netlists leave them out. They are named after their net in gm_cell and bias_gen (`CW_sp`) and `CW<n>` in tune_gen. In the other four cells they are still ideal capacitors (`CW<n>`, or `Cw_<net>` in tune_dac and cal_ladder), and both netlists are the same.
-- Every internal net carries a wire load, except the inner nodes of the series stacks in gm_cell, bias_gen and tune_gen. Of the ports, only outp and outn of gm_cell, vbpt of bias_gen and vtune of tune_gen are loaded inside the cell. The bias and tune lines and the other nets between cells get theirs in the hand-written levels.
+- Every internal net carries a wire load, except the inner nodes of the series stacks in gm_cell, bias_gen and tune_gen. Of the ports, only outp and outn of gm_cell, vbpt of bias_gen and vtune of tune_gen are loaded inside the cell. replica_park has no internal net. The bias and tune lines and the other nets between cells get theirs in the hand-written levels.
 - No `m=` on a subcircuit of our own, and none on devices whose mismatch matters: repeat the instance, which an instance array does.
 - Control lines from the search logic are full-swing sky130_fd_sc_hd levels and arrive in both polarities where a cell needs them (`name` and `name_b`).
 
@@ -93,7 +93,21 @@ C_int, its preload, flip, hold and input-swap switches. The replica gm_cell sits
 | run, run_b | Low: C_int plates tied to the preload taps (−V_th as seen from gop/gon) |
 | drive, drive_b | High: replica inputs at ±V_r/2; low: both at vcm |
 | flip, flip_b | High: C_int reversed and the replica input reversed |
-| hold, hold_b | High: C_int off the replica and onto cp/cn |
+| hold, hold_b | High: C_int off the replica and onto cp/cn (it stays high after done, while the replica is parked) |
+| vdd, vss | Supply |
+
+## replica_park
+
+Once the search is done the replica is powered down and parked. Every bias line of the replica but vbpt and cmr reaches it through a transmission gate, and while park is high the gate opens and a small device pulls the replica's side to the line's off rail: vdd for the PMOS gates, vss for the NMOS gates. No device is in series with a current path of the replica, so it calibrates exactly as before. Its pt node stays on vbpt through the cell's own load resistor, and its outputs gop and gon are joined, so that it starts cleanly at the next reset. The search raises hold half a cycle before park, so C_int and its preload taps are already off gop and gon when they are joined.
+
+| Port | Function |
+|---|---|
+| park, park_b | High: replica parked; low: bias lines through to the replica |
+| vbp, vbpc, vtp | Shared PMOS gate lines |
+| vbn, vbnc, vbt, vbs, vtn | Shared NMOS gate lines |
+| vbp_replica, vbpc_replica, vtp_replica | The replica's own PMOS gate lines, at vdd while parked |
+| vbn_replica, vbnc_replica, vbt_replica, vbs_replica, vtn_replica | The replica's own NMOS gate lines, at vss while parked |
+| gop, gon | The replica's outputs, joined while parked |
 | vdd, vss | Supply |
 
 ## comparator
@@ -116,3 +130,6 @@ C_int, its preload, flip, hold and input-swap switches. The replica gm_cell sits
 | code[5:0] | out | Tune code |
 | done | out | Calibration finished |
 | run, drive, flip, hold, latch | out | Integrator and comparator phases; all low is the safe state |
+| park | out | Replica parked; rises half a cycle after done, with hold kept high, and falls at a reset |
+
+Under ovr_en the search is held in reset, and hold and park are both high, so the replica is parked while the code is overridden.
