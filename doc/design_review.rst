@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reviewers who worked concrete cases through it by reading and arithmetic, with no circuit simulation. A second reading of the plan added three cases (R-1 to R-3). The first cut was then reviewed with simulations where the sign-off does not look (FC-1 to FC-12), and the revised plan was read again against short simulations (PR-1 to PR-5). The second cut answers both. The table keeps each finding with its failing case, its severity, what was done about it and what covers it now. "Pending" means the part that covers it is not built yet, and the item stands in signoff/pending.
+The plan was reviewed before any circuit was drawn, by reviewers who worked concrete cases through it by reading and arithmetic, with no circuit simulation. A second reading of the plan added three cases (R-1 to R-3). The first cut was then reviewed with simulations where the sign-off does not look (FC-1 to FC-12), and the revised plan was read again against short simulations (PR-1 to PR-5). The second cut answers both. The second cut was then reviewed in place (SC-1 to SC-8) and the plan read against it (PB-1 to PB-5); the rows of those that are answered so far follow PR-5. The table keeps each finding with its failing case, its severity, what was done about it and what covers it now. "Pending" means the part that covers it is not built yet, and the item stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -167,3 +167,33 @@ The plan was reviewed before any circuit was drawn, by reviewers who worked conc
      - Major
      - The transient ends at 26 us. Both decks solve with KLU, the small-signal deck's operating point is seeded from the transient's last half signal period, and the gm_cell bench solves each code once. One calibrate run took 3 min 41 s on one thread before and 2 min 27 s to 2 min 41 s after (tt and slow, `signoff sim ... calibrate --samples 0 -j 1`, with other runs sharing the machine), with the same code and figures within a few parts in 10^4.
      - CI time, in the closing figures.
+   * - SC-3
+     - After done the replica's outputs stayed on the V_th taps, and its CMFB pushed its offset current into the ladder, so vcm, the reference of every node, ranged 0.423 to 0.473 V over the 20 samples at slow. The output common mode into the ADC reached 0.383 V in one sample while node_cm, taken against vcm, read -41 mV.
+     - Major
+     - After done the replica is parked by the leaf cell replica_park. Its bias gates go to their off rails through transmission gates, with no device in its current paths, its outputs are joined once hold has taken C_int off them, and its pt stays on vbpt. The search keeps hold high after the last bit and raises park half a cycle later. At tt vcm rose from 0.4408 to 0.4464 V and the output common mode went from -8.6 to -3.5 mV against 0.45 V (calibrate bench on the schematic, before and after). A scratch calibrate transient on the schematic with a second reset after done calibrated again through the same trial codes to the same code at tt (29) and slow (34), with the integrator's end values within 0.15 mV of the first search's.
+     - Own rows out_cm_abs at every corner and out_cm_abs_mismatch over 20 samples at slow and at fast.
+   * - SC-6
+     - The cmfb bench printed the worst margin of the loops that crossed 0 dB, so a loop that kept its gain to the end of the sweep dropped out.
+     - Minor
+     - pm_deg is printed only when every loop with gain at 10 kHz crosses 0 dB and has none left in the last decade of the 1 kHz to 2 GHz sweep; otherwise the bench prints an error that names the loop, which fails the run. Scratch runs of the tt deck with the sweep cut to 50 MHz and to 5 MHz failed on all six loops by name. The planted fault replica_sense_swap leaves the replica's loops with no gain at 10 kHz (-200 dB), so it is still caught as a miss of cmfb_loop_gain.
+     - Row cmfb_stability at every corner.
+   * - SC-7
+     - With a run folder whose path held capital letters, wrnodev wrote the seed records into a lowercased folder that did not exist, and every sample failed.
+     - Minor
+     - The calibrate decks write every record by its bare name into the run folder, where ngspice is started, and quote their includes, since the path may also hold spaces.
+     - The pytest tests of the deck writers and a small ngspice run on a folder with capitals and spaces; the calibrate runs of the parked replica went to such folders.
+   * - SC-8
+     - Row cm_systematic judged node_cm_mv (0.6 to 3.2 mV over the corners), not the filter nodes against the replica's inputs in the windows, cm_vs_replica_mv, which read -9.6 to +8.2 mV.
+     - Minor
+     - The row judges cm_vs_replica_mv. With the replica parked the ladder is no longer loaded after done, and the figure reads -3.7, +1.8, +2.6 and +3.4 mV at tt, slow, fast and fast_high_passives (calibrate bench on the schematic).
+     - Own row cm_systematic at every corner.
+   * - PB-2
+     - bias_gen and the CMFB amplifiers cannot pay for 62 uA of top current within 4 mW.
+     - Blocker
+     - The parked replica draws nothing once done: power at tt went from 3.969 to 3.462 mW with the top current unchanged (calibrate bench on the schematic). A reset powers it up again, and the 13-cycle bias wait covers its settling (see SC-3).
+     - Row power.
+   * - PB-5
+     - The small-signal deck held every phase of the search at 0, which preloads C_int from the V_th taps with the replica on, so .op, .ac and .noise saw the replica unparked, and the agreement of the decks was checked on vtune only, which does not depend on vcm.
+     - Major
+     - The deck holds every phase at the level that the transient ends on (hold and park high, the rest low), and the bench fails unless the decks agree on vcm within 0.5 mV as well as on vtune within a quarter LSB. They agree on vcm within 5 uV at the four corners (calibrate bench on the schematic).
+     - The calibrate bench at every corner and sample (vcm_error_mv, vtune_error_lsb).

@@ -8,20 +8,25 @@ T {Replica power-down: its bias gates to their off rails and its outputs joined}
 T {PMOS gate lines} 40 80 0 0 0.35 0.35 {}
 T {vbp, vbpc and vtp reach the replica through transmission
 gates, MPN and MPP (10/0.15 each), so no device enters a
-current path of the replica. At slow the gate has a few
-hundred Ohm, and the replica's own gates (about 15 pF on
-vbp) follow the shared line within tens of ns, sharing its
-kicks in every window. MPC (1/0.5) pulls the replica's side
-to vdd while parked. It is long, so that its leakage while
-calibrating drops far less than a microvolt across the gate.} 40 125 0 0 0.25 0.25 {}
+current path of the replica. At slow they have 110 to 180
+Ohm, and the replica's own gates (10 pF on vbp) follow the
+shared line within a few ns, sharing its kicks in every
+window. MPC (1/0.5) pulls the replica's side to vdd while
+parked. It is long for low leakage: while calibrating, the
+drop across the gates stays below 1 nV at fast.} 40 125 0 0 0.25 0.25 {}
 T {NMOS gate lines} 740 80 0 0 0.35 0.35 {}
 T {vbn, vbnc, vbt, vbs and vtn reach the replica
 through the same gates, MNN and MNP (10/0.15), for
-the same reasons. MNC (1/0.5) pulls the replica's
-side to vss while parked. The cascode gates go off
-with the sources, so no current reaches the joined
-outputs from the top, and pt stays on vbpt through
-the cell's own RL, ready for the next start.} 740 125 0 0 0.25 0.25 {}
+the same reasons. At slow they have 0.5 to 1.8 kOhm,
+but 37 kOhm on vbnc, which sits at 0.88 V, where both
+halves are near threshold. Against the 0.6 pF of the
+cascode gates that is still a lag of about 20 ns.
+MNC (1/0.5) pulls the replica's side to vss while
+parked, and leaks at most 4 nV across the gates at
+fast while calibrating. The cascode gates go off with the sources,
+so no current reaches the joined outputs from the
+top, and pt stays on vbpt through the cell's own RL,
+ready for the next start.} 740 125 0 0 0.25 0.25 {}
 T {Output join} 1440 80 0 0 0.35 0.35 {}
 T {MJN and MJP (1/0.15) join gop and gon
 while parked, once hold has taken C_int and

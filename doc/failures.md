@@ -118,3 +118,13 @@ The rows still missed (out_cm_mismatch, thd_mismatch) stay listed. The next step
 ## Calibrated cutoff spread at slow (open)
 Over the 20 samples at slow the calibrated cutoff has a sigma of 3.3% and reaches 3.729 MHz in sample 13, 0.2% inside the window (calibrate bench, circuit with the 6/8 sense). At fast the sigma is 1.6%. The replica_mismatch bench gives only 0.75% for the replica's gm against the filter cells' mean, so most of the spread comes from elsewhere. Scratch calibrate runs of sample 13, with the mismatch of every other device switched off (mult=1e12), gave the same code with mismatch in cal_ladder alone or in the integrator and comparator alone. With mismatch in the gm cells alone it fell to code 33 and 3.653 MHz. Of the cells' device groups only the switch stacks and the current sources moved the uncalibrated cutoff, by -3.5% and -2.8%. With those two groups in one cell at a time (renamed copies of gm_cell), the three gyrator cells xg12, xg21 and xg23 moved it by -1.4%, -1.9% and -2.1%, xg32 by -0.6%, and xgin, xgrs and the replica by less than 0.2%. With the 0.7% per-cell spread of gm that replica_mismatch implies, one cell's gm would hardly move the cutoff that far, so the gyrator cells' mismatch seems to act through more than their gm at 10 kHz, for example their output conductance or their phase at the cutoff. This is not traced further yet.
 
+
+# Replica power-down
+
+Failures met while parking the replica after done and adding the calibrate bench's figures for it.
+
+## Long port list cut by the netlist mend
+replica_park has 22 ports, and xschem wraps the commented .subckt line of so long a list onto a commented continuation line. The Makefile uncommented only the first line, so the subcircuit lost its last seven ports and the cmfb bench stopped with "Too many parameters for subcircuit type replica_park" (tt). The mend now uncomments the continuation lines of the .subckt as well.
+
+## In-place gm from the input drive alone
+The first in-place gm took each cell's output current over its differential input voltage in the small-signal deck's .ac at 10 kHz, driven from the filter's input only. At tt it gave 135.0 to 135.7 uS for G_in, G_rs, G_21 and G_23, but 188.4 - j61.7 uS for G_12 and 82.3 + j61.7 uS for G_32, or +39% and -39% against the mean (calibrate bench at tt, replica parked). At 10 kHz N2 carries only 0.5% of the input, because N3 is held at DC by G_32 against nothing but output conductance, so for the two cells whose input is N2 the output admittance term outweighs gm. The bench now runs a second .ac point with a differential current into N3 and the input off, and solves each cell's gm and output admittance from the two. G_rs drives its own input and shows only their sum, so the mean output admittance of the other five (about 0.39 uS, 0.3% of gm) is taken off it. All six then lie within 0.07% of their mean at the four corners without mismatch.
