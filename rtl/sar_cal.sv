@@ -126,8 +126,8 @@ module sar_cal #(
 
     // Mid-cycle phases
     // flip reverses the replica halfway through the window. latch waits half a cycle
-    // after hold so that C_int has reached the comparator before it decides, and park
-    // waits half a cycle after the last hold.
+    // after hold so that C_int has reached the comparator before it decides. park rises
+    // half a cycle after done, when hold has been high for a cycle and a half.
     always_ff @(negedge clk or negedge rst_sync_n) begin
         if (!rst_sync_n) begin
             flip   <= 1'b0;
@@ -141,9 +141,10 @@ module sar_cal #(
     end
 
     // Override
-    // ovr_en holds the search in reset, so it raises hold and park itself. They rise and
-    // fall together then, and only for the buffers' skew can the joined outputs reach the
-    // preload taps, which we accept for a static test input.
+    // ovr_en holds the search in reset, so it raises hold and park itself. Under ovr_en and
+    // at a reset, hold and park change together, so the joined outputs can reach the preload
+    // taps for the skew of their buffers. We accept that for a static input and a reset,
+    // which the bias wait follows.
     assign code = ovr_en ? ovr_code : trial;
     assign done = ovr_en | finished;
     assign hold = ovr_en | holding;
