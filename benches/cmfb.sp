@@ -5,6 +5,7 @@ cmfb: common-mode loop gain of every filter node and of the replica, by a Tian p
 .include build/cal_ladder.spice
 .include build/integrator.spice
 .include build/comparator.spice
+.include build/replica_park.spice
 .include spice/filter.spice
 .include spice/cal.spice
 
@@ -63,7 +64,23 @@ vlatchb latch_b 0 {vdd}
 * being balanced, leaves the common-mode loop alone.
 rmid gop gon 10k
 xcal vcm vrp vrn vthp vthn gop gon rsp rsn run run_b drive drive_b flip flip_b hold hold_b
-+ latch latch_b q vbp vbpt vbpc vbn vbnc vbt vbs cmr vtn vtp vdd 0 cal
++ latch latch_b q vbp_replica vbpt vbpc_replica vbn_replica vbnc_replica vbt_replica vbs_replica cmr
++ vtn_replica vtp_replica vdd 0 cal
+
+* the replica's bias lines through its power-down switches, held on as in the search
+vpark park 0 0
+vparkb park_b 0 {vdd}
+xpark park park_b vbp vbpc vtp vbn vbnc vbt vbs vtn
++ vbp_replica vbpc_replica vtp_replica vbn_replica vbnc_replica vbt_replica vbs_replica vtn_replica
++ gop gon vdd 0 replica_park
+cw_vbp_replica vbp_replica 0 10f
+cw_vbpc_replica vbpc_replica 0 10f
+cw_vtp_replica vtp_replica 0 10f
+cw_vbn_replica vbn_replica 0 10f
+cw_vbnc_replica vbnc_replica 0 10f
+cw_vbt_replica vbt_replica 0 10f
+cw_vbs_replica vbs_replica 0 10f
+cw_vtn_replica vtn_replica 0 10f
 
 * One probe pair a loop, from each node into its sense lines. The voltage run drives
 * both lines in phase, the current run injects into both nodes in phase.
@@ -88,9 +105,12 @@ ip4n 0 gon dc 0 ac 0
 
 .control
 set num_threads=1
+* The sweep must end at least a decade above the highest frequency at which a loop has gain
+set sweep_end = 2g
 let worst_margin = 1000
 let worst_gain = 1000
 let crossed = 0
+let missed = 0
 let loop = 1
 while loop le 6
   if loop = 1
@@ -144,7 +164,7 @@ while loop le 6
   * voltage injection
   alter $vprobep acmag=1
   alter $vproben acmag=1
-  ac dec 20 1k 2g
+  ac dec 20 1k $sweep_end
   let tv = -(v($nodep)+v($noden))/(v($sensep)+v($sensen))
   set voltage_plot = $curplot
 
@@ -153,7 +173,7 @@ while loop le 6
   alter $vproben acmag=0
   alter $iprobep acmag=1
   alter $iproben acmag=1
-  ac dec 20 1k 2g
+  ac dec 20 1k $sweep_end
   alter $iprobep acmag=0
   alter $iproben acmag=0
 
@@ -178,6 +198,22 @@ while loop le 6
   let fu_{$name} = -1
   meas ac fu_{$name} when tdb=0 fall=1
   let crossing = fu_{$name}
+
+  * A loop with gain at 10 kHz must cross inside the sweep, and stay below 0 dB for the
+  * last decade of it. Either miss fails the bench, since the worst margin would be unknown.
+  let reach = vecmax((tdb ge 0)*real(frequency))
+  if gain gt 0
+    if crossing le 0
+      echo "Error: cmfb loop $name keeps its gain above 0 dB up to the end of the sweep"
+      let const.missed = const.missed + 1
+    else
+      if reach gt $sweep_end/10
+        let reach_mhz = reach/1e6
+        echo "Error: cmfb loop $name has gain up to $&reach_mhz MHz, less than a decade below the end of the sweep"
+        let const.missed = const.missed + 1
+      end
+    end
+  end
   if crossing gt 0
     meas ac phase_at_fu_{$name} find tph at=crossing
     let margin = 180 + phase_at_fu_{$name}
@@ -194,7 +230,7 @@ while loop le 6
 end
 let lf_gain_db = const.worst_gain
 echo "lf_gain_db = $&lf_gain_db"
-if const.crossed gt 0
+if const.crossed gt 0 and const.missed eq 0
   let pm_deg = const.worst_margin
   echo "pm_deg = $&pm_deg"
 end
