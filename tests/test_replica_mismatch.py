@@ -3,7 +3,7 @@ import pytest
 
 from powtune.measure import MeasureError
 from powtune.replica_mismatch import (
-    BenchError, check_draws, devices, group_of, ratio_pct, read_printed, rewritten, subcircuits, wire)
+    BenchError, cell_sigma_pct, check_draws, devices, group_of, ratio_pct, read_printed, rewritten, subcircuits, wire)
 
 NETLIST = """** sch_path: gm_cell.sch
 .subckt gm_cell inp inn outp outn vdd vss
@@ -77,6 +77,33 @@ def test_ratio_takes_the_mean_of_the_filter_cells_in_any_order():
 def test_ratio_refuses_a_wrong_set_of_cells(gm):
     with pytest.raises(MeasureError):
         ratio_pct(gm)
+
+
+# Spread of the filter cells about their own mean
+
+def test_cell_sigma_of_two_cells_one_percent_apart():
+    # six cells at 101, 99 and four at 100: sample deviation sqrt(2/5) %, over c4(6)
+    assert cell_sigma_pct([100, 101, 99, 100, 100, 100, 100]) == pytest.approx((2 / 5) ** 0.5 / 0.9515, rel=1e-9)
+
+
+def test_cell_sigma_leaves_the_replica_out_and_scales_with_the_spread():
+    cells = [101, 99, 100, 100, 100, 100]
+    assert cell_sigma_pct([140] + cells) == pytest.approx(cell_sigma_pct([60] + cells), rel=1e-12)
+    wider = [102, 98, 100, 100, 100, 100]
+    assert cell_sigma_pct([100] + wider) == pytest.approx(2 * cell_sigma_pct([100] + cells), rel=1e-9)
+
+
+def test_cell_sigma_is_relative_and_takes_any_order():
+    cells = [103, 97, 101, 99, 100, 102]
+    assert cell_sigma_pct([1] + cells) == pytest.approx(cell_sigma_pct([2] + [2 * c for c in cells]), rel=1e-12)
+    assert cell_sigma_pct([1] + cells[::-1]) == pytest.approx(cell_sigma_pct([1] + cells), rel=1e-12)
+    assert cell_sigma_pct([100] * 7) == 0
+
+
+@pytest.mark.parametrize("gm", [[100] * 6, [100] * 8, [100, 100, 0, 100, 100, 100, 100], [100, 100, float("inf")] + [100] * 4])
+def test_cell_sigma_refuses_a_wrong_set_of_cells(gm):
+    with pytest.raises(MeasureError):
+        cell_sigma_pct(gm)
 
 
 # Netlist and the mismatch switch

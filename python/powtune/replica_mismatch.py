@@ -44,6 +44,9 @@ TUNE_CURRENT = 4e-6 + CODE * 0.25e-6
 FREQUENCY = 10e3
 VCM = 0.45
 
+# c4 for six cells: the mean of a sample standard deviation over the true sigma
+C4_SIX = 0.9515
+
 
 class BenchError(RuntimeError):
     pass
@@ -242,14 +245,25 @@ def read_printed(path, count):
     return array
 
 
-def ratio_pct(gm):
-    """100 (gm_0 / mean(gm_1..6) - 1): cell 0 is the replica, the rest the filter's cells."""
+def checked(gm):
     gm = np.asarray(gm, dtype=float)
     if gm.shape != (CELLS,) or not np.all(np.isfinite(gm)):
         raise MeasureError(f"expected {CELLS} finite transconductances, got {gm.shape}")
     if np.any(gm <= 0):
         raise MeasureError("a cell's transconductance is not positive")
+    return gm
+
+
+def ratio_pct(gm):
+    """100 (gm_0 / mean(gm_1..6) - 1): cell 0 is the replica, the rest the filter's cells."""
+    gm = checked(gm)
     return 100 * (gm[0] / np.mean(gm[1:]) - 1)
+
+
+def cell_sigma_pct(gm):
+    """Sigma of one filter cell's gm about the six cells' mean, in percent, unbiased by c4; the replica is left out."""
+    cells = checked(gm)[1:]
+    return 100 * np.std(cells / np.mean(cells), ddof=1) / C4_SIX
 
 
 def same(a, b, tolerance=1e-9):
@@ -320,6 +334,10 @@ def main():
         figures[f"ratio_{label}_pct"] = ratio_pct(gm[label])
     figures["ratio_nominal_pct"] = ratio_pct(gm["nominal"])
     figures["ratio_group_sum_pct"] = sum(figures[f"ratio_{label}_pct"] for label in names + [SHARED])
+    figures["cell_sigma_pct"] = cell_sigma_pct(gm["full"])
+    for label in names + [SHARED]:
+        figures[f"cell_sigma_{label}_pct"] = cell_sigma_pct(gm[label])
+    figures["cell_sigma_nominal_pct"] = cell_sigma_pct(gm["nominal"])
     figures["gm_replica_us"] = 1e6 * gm["full"][0]
     figures["gm_filter_us"] = 1e6 * np.mean(gm["full"][1:])
     figures["mismatch_draws"] = int(np.count_nonzero(moved))
