@@ -8,8 +8,8 @@ T {Bias lines from ibias, with the CMFB references and the sink replica} -420 -8
 T {Reference} -120 -680 0 0 0.35 0.35 {}
 T {MR1 (10/2) takes the 10 uA of ibias, and MR2 (30/2, nf 3) puts
 three times that into the vbp diode MP1 (240/2, nf 6), the unit of
-every PMOS source. The 2 um injection sources of seven cells load
-vbp with about 90 pF, and a 10 uA diode took 9 us to settle after
+every PMOS source. The injection and tail sources of seven cells
+load vbp with about 105 pF, and a 10 uA diode took 9 us to settle after
 power-up, so the diode runs at 30 uA. MP2 (80/2) sends 10 uA out
 of ibdac as the reference of the tune DAC.} -120 -635 0 0 0.25 0.25 {}
 T {Cascode gates} 700 -680 0 0 0.35 0.35 {}
@@ -238,8 +238,8 @@ C {sky130_fd_pr/nfet_01v8.sym} 2180 420 0 0 {name=MNR W=6 L=8 nf=1 mult=1 model=
 C {sky130_fd_pr/pfet_01v8.sym} 4000 -340 0 0 {name=MQX W=5 L=0.35 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 4000 60 0 0 {name=MQY W=40 L=1 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 4000 420 0 0 {name=MQZ W=50 L=4 nf=10 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 2730 -340 0 0 {name=MT6A W=162 L=2 nf=3 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 2970 -340 0 1 {name=MT6C W=108 L=2 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2730 -340 0 0 {name=MT6A W=162 L=2 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2970 -340 0 1 {name=MT6C W=162 L=2.8 nf=3 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 2830 -160 0 0 {name=MT9 W=180 L=0.15 nf=18 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 3630 -100 0 0 {name=MQF W=16 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 3630 420 0 0 {name=MQS W=5 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}

@@ -4,12 +4,15 @@ K {}
 V {}
 S {}
 E {}
-T {Soft-switched PMOS transconductor with folded cascode and CMFB amplifier} -420 -640 0 0 0.5 0.5 {}
-T {Injection, tail and tune copies} -60 -560 0 0 0.35 0.35 {}
-T {M3A/B and M4A/B (162/2) inject 20 uA each into the pair sources, and M5A to M5D (108/2, nf 2) feed 13.5 uA each into the centre tap A. The tail comes in quarters so that
-the replica in bias_gen can take one. All are 2 um long because they were most of the mismatch between replica and filter (0.75% of 0.89%), and wide enough for 0.2 V
-of headroom at slow. M6 and M7 (108/4, nf 4) return 0.675 I_tune each into the sources. They are 1.35 times the halves of tune_gen's input diode, which is wide for the
-DAC's compliance at slow. The cell is 1.35 times the unit of tune_gen, which leaves the tune DAC as it is.} -60 -515 0 0 0.25 0.25 {}
+T {Soft-switched PMOS transconductor with folded cascode and CMFB amplifier} -420 -1000 0 0 0.5 0.5 {}
+T {Injection, tail and tune copies} -60 -920 0 0 0.35 0.35 {}
+T {M3A/B and M4A/B (162/2, nf 4) inject 20 uA each into the pair sources. They are long for noise and matching, and the even finger count puts their drains on the
+inner diffusions, because capacitance at the pair sources leads the phase at the low codes. M5A to M5D (162/2.8, nf 3) feed 13.5 uA each into the centre tap A.
+The tail less the R8 current sets the drop that staggers the switches, so its mismatch moves every switch's drive at once, and in weak inversion only area helps:
+the tail has twice the area of the 2 um injection units. 2.8 um with W = 162 carries the current of a 108/2 unit of vbp, and the tail keeps 0.1 V of saturation
+margin at A at slow. More area would slow vbp at power-up. The tail comes in quarters so that the replica in bias_gen can take one.
+M6 and M7 (27/1) return 0.675 I_tune each into the sources, 1.35 times the halves of tune_gen's input diode. Their mismatch hardly moves gm, and their gates
+are most of the load on vtp, which must settle within two clock cycles at code 0, so they are short and narrow. The cell is 1.35 times the unit of tune_gen.} -60 -875 0 0 0.25 0.25 {}
 T {Input pair} -60 1240 0 0 0.35 0.35 {}
 T {Two 180/0.15 halves a side (360 um). They are short for
 headroom at slow, and their width is set against the
@@ -17,21 +20,38 @@ folding node capacitance, which sets the cell delay, at
 about 0.18 uA/um. Each n-well sits on its own source.} -60 1285 0 0 0.25 0.25 {}
 T {Degeneration and soft switches} 560 1240 0 0 0.35 0.35 {}
 T {Each string runs from A through taps t1 to t5 to its pair source,
-in 2.85/10.5 segments with a short 2.1 um segment at the source.
-2.85 um is one of the widths the kit draws for res_high_po. Like R8
-and the switches, the strings follow the cell's 1.35 scale.
-Switch k joins tkp to tkn through four 81/0.15 devices in series
-(W/L 135 in all) for the top of the tune range at fast_high_passives.
-Their wells sit on A.} 560 1285 0 0 0.25 0.25 {}
+in 2.85/10.5 segments and a short segment at the source. 2.85 and
+5.73 um are widths the kit draws for res_high_po. RP1 and RN1
+(5.73/5.46) are in series with the pair at every code, and the
+contact head of a narrow segment mismatches most, so they are wide.
+Switch k joins tkp to tkn through a stack of W/L 135 in all, for
+the top of the tune range at fast_high_passives. MS1 to MS4 are
+four 81/0.15 devices. MS5, five 101/0.15 devices, is the switch
+that is partly on at the slow corner's codes and shunts most of
+the string, so its threshold moves gm most. Its area is held to
+about 1.5 times the others', because its gates and junctions sit
+next to the pair sources and lead the phase at the low codes.
+The wells sit on A.} 560 1285 0 0 0.25 0.25 {}
 T {Tune diode} 1480 1240 0 0 0.35 0.35 {}
-T {R8 (2.85/42) sets the slope of V_GB
-against I_tune. MD copies one switch
-stack, wells on A. M8 (108/5, nf 4) sinks
-1.35 I_tune, 1.35 times tune_gen's MN1.
-Its W/L keeps it saturated with G near
-0.16 V at the highest codes, where a
-shortfall would move every node's common
-mode.} 1480 1285 0 0 0.25 0.25 {}
+T {R8 (5.73/72.64) sets the slope of V_GB
+against I_tune, so that no code step is
+over 2.5% at slow. It is wide for its
+contact head. MD is a stack of ten
+202/0.15 devices, the switches' W/L of
+135, with its wells on A. Its threshold
+sets the drive of all five switches, so
+it has nine times a switch stack's area.
+It loads only G, not the taps, but a
+longer stack settles too slowly at the
+lowest codes. M8 (108/5, nf 4) sinks
+1.35 I_tune, 1.35 times the unit of
+tune_gen's MN1. Its W/L keeps it
+saturated with G near 0.16 V at the
+highest codes, where a shortfall would
+move every node's common mode. More
+area would match it better, but the
+M8 of seven cells load vtn, which must
+settle within two clock cycles.} 1480 1285 0 0 0.25 0.25 {}
 T {Top sources} 1960 1240 0 0 0.35 0.35 {}
 T {M15 and M16 are two 12.5/0.35 halves a side
 (nf 5, 2.5 um fingers) with their gates on pt.
@@ -176,7 +196,7 @@ N 700 440 780 440 {lab=a}
 N 640 440 660 440 {lab=g}
 N 400 440 460 440 {}
 N 940 440 1000 440 {}
-N 700 550 700 570 {lab=t5p,ms5[1:3]}
+N 700 550 700 570 {lab=t5p,ms5[1:4]}
 N 700 600 780 600 {lab=a}
 N 640 600 660 600 {lab=g}
 N 400 600 460 600 {}
@@ -190,8 +210,8 @@ N 1040 840 1070 840 {lab=inn}
 N 1600 -250 1600 -230 {lab=a}
 N 1560 -200 1580 -200 {lab=vss}
 N 1600 -170 1600 -130 {lab=r8}
-N 1600 -80 1600 -60 {lab=r8,md[1:3]}
-N 1600 0 1600 20 {lab=md[1:3],g}
+N 1600 -80 1600 -60 {lab=r8,md[1:9]}
+N 1600 0 1600 20 {lab=md[1:9],g}
 N 1540 -30 1560 -30 {lab=g}
 N 1600 -30 1680 -30 {lab=a}
 N 1600 80 1600 130 {lab=g}
@@ -336,30 +356,30 @@ C {iopin.sym} -420 320 0 0 {name=p17 lab=vdd}
 C {iopin.sym} -420 360 0 0 {name=p18 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 380 840 0 0 {name=M1A,M1B W=180 L=0.15 nf=18 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1020 840 0 1 {name=M2A,M2B W=180 L=0.15 nf=18 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -320 0 0 {name=M3A,M3B W=162 L=2 nf=3 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 -320 0 1 {name=M4A,M4B W=162 L=2 nf=3 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 680 -320 0 0 {name=M5A,M5B,M5C,M5D W=108 L=2 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 160 -320 0 0 {name=M6 W=108 L=4 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1240 -320 0 1 {name=M7 W=108 L=4 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -320 0 0 {name=M3A,M3B W=162 L=2 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 -320 0 1 {name=M4A,M4B W=162 L=2 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 680 -320 0 0 {name=M5A,M5B,M5C,M5D W=162 L=2.8 nf=3 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 160 -320 0 0 {name=M6 W=27 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1240 -320 0 1 {name=M7 W=27 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/res_high_po.sym} 400 -120 0 0 {name=RP6 W=2.85 L=10.5 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po.sym} 400 40 0 0 {name=RP5 W=2.85 L=10.5 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po.sym} 400 200 0 0 {name=RP4 W=2.85 L=10.5 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po.sym} 400 360 0 0 {name=RP3 W=2.85 L=10.5 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po.sym} 400 520 0 0 {name=RP2 W=2.85 L=10.5 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 400 680 0 0 {name=RP1 W=2.85 L=2.1 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 400 680 0 0 {name=RP1 W=5.73 L=5.46 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po.sym} 1000 -120 0 1 {name=RN6 W=2.85 L=10.5 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po.sym} 1000 40 0 1 {name=RN5 W=2.85 L=10.5 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po.sym} 1000 200 0 1 {name=RN4 W=2.85 L=10.5 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po.sym} 1000 360 0 1 {name=RN3 W=2.85 L=10.5 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po.sym} 1000 520 0 1 {name=RN2 W=2.85 L=10.5 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 1000 680 0 1 {name=RN1 W=2.85 L=2.1 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1000 680 0 1 {name=RN1 W=5.73 L=5.46 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/pfet_01v8.sym} 680 -40 0 0 {name=MS1[1:4] W=81 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 680 120 0 0 {name=MS2[1:4] W=81 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 680 280 0 0 {name=MS3[1:4] W=81 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 680 440 0 0 {name=MS4[1:4] W=81 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 680 600 0 0 {name=MS5[1:4] W=81 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/res_high_po.sym} 1600 -200 0 0 {name=R8 W=2.85 L=42 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/pfet_01v8.sym} 1580 -30 0 0 {name=MD[1:4] W=81 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 680 600 0 0 {name=MS5[1:5] W=101 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 1600 -200 0 0 {name=R8 W=5.73 L=72.64 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 1580 -30 0 0 {name=MD[1:10] W=202 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1580 160 0 0 {name=M8 W=108 L=5 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 380 1040 0 0 {name=M9A,M9B W=135 L=2 nf=5 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1020 1040 0 1 {name=M10A,M10B W=135 L=2 nf=5 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -455,8 +475,8 @@ C {lab_pin.sym} 780 440 0 1 {name=l40 sig_type=std_logic lab=a}
 C {lab_pin.sym} 640 440 0 0 {name=l41 sig_type=std_logic lab=g}
 C {lab_pin.sym} 460 440 0 1 {name=l42 sig_type=std_logic lab=t4p}
 C {lab_pin.sym} 940 440 0 0 {name=l43 sig_type=std_logic lab=t4n}
-C {lab_pin.sym} 700 550 0 0 {name=l44 sig_type=std_logic lab=t5p,ms5[1:3]}
-C {lab_pin.sym} 700 630 0 0 {name=l45 sig_type=std_logic lab=ms5[1:3],t5n}
+C {lab_pin.sym} 700 550 0 0 {name=l44 sig_type=std_logic lab=t5p,ms5[1:4]}
+C {lab_pin.sym} 700 630 0 0 {name=l45 sig_type=std_logic lab=ms5[1:4],t5n}
 C {lab_pin.sym} 780 600 0 1 {name=l46 sig_type=std_logic lab=a}
 C {lab_pin.sym} 640 600 0 0 {name=l47 sig_type=std_logic lab=g}
 C {lab_pin.sym} 460 600 0 1 {name=l48 sig_type=std_logic lab=t5p}
@@ -466,8 +486,8 @@ C {lab_pin.sym} 1070 840 0 1 {name=l51 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 1600 -250 0 0 {name=l52 sig_type=std_logic lab=a}
 C {lab_pin.sym} 1560 -200 0 0 {name=l53 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1600 -130 0 0 {name=l54 sig_type=std_logic lab=r8}
-C {lab_pin.sym} 1600 -80 0 0 {name=l55 sig_type=std_logic lab=r8,md[1:3]}
-C {lab_pin.sym} 1600 20 0 0 {name=l56 sig_type=std_logic lab=md[1:3],g}
+C {lab_pin.sym} 1600 -80 0 0 {name=l55 sig_type=std_logic lab=r8,md[1:9]}
+C {lab_pin.sym} 1600 20 0 0 {name=l56 sig_type=std_logic lab=md[1:9],g}
 C {lab_pin.sym} 1540 -30 0 0 {name=l57 sig_type=std_logic lab=g}
 C {lab_pin.sym} 1680 -30 0 1 {name=l58 sig_type=std_logic lab=a}
 C {lab_pin.sym} 1540 160 0 0 {name=l59 sig_type=std_logic lab=vtn}

@@ -31,7 +31,7 @@ Positive transconductance: with inp above inn, differential current flows out of
 | vbt | NMOS gate of the CMFB amplifier's tail and follower sinks, 2.5 uA per 10/4 unit |
 | vbs | NMOS gate of the sink of the triode sense current |
 | cmr | CMFB reference, the cm voltage that a cell's sense stacks give when its outputs sit at vcm (gate load only) |
-| vtn | Gate of the local R8 sink M8 (NMOS, 1.35 times the vtn diode of tune_gen, so it carries 1.35 I_tune) |
+| vtn | Gate of the local R8 sink M8 (NMOS, 1.35 units of tune_gen's vtn diode, which carries 2.5 I_tune in 2.5 units, so M8 carries 1.35 I_tune) |
 | vtp | Gate of the tune-current copies M6 and M7 (PMOS, 0.675 I_tune into each pair source) |
 | vdd, vss | Supply |
 
@@ -65,7 +65,7 @@ I_tune = I_off + code·I_lsb, with I_off = 16 units and I_lsb = 1 unit of ibref/
 |---|---|
 | itune | Takes the DAC current |
 | vtn, vtp | Tune lines of the seven gm_cells |
-| vtune | Monitor: the V_GB of a full replica of R8 and the tune diode |
+| vtune | Monitor: the V_GB of a replica of a cell's R8 and tune diode, scaled to I_tune/4 |
 | vdd, vss | Supply |
 
 ## cal_ladder
