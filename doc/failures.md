@@ -118,3 +118,25 @@ The rows still missed (out_cm_mismatch, thd_mismatch) stay listed. The next step
 ## Calibrated cutoff spread at slow (open)
 Over the 20 samples at slow the calibrated cutoff has a sigma of 3.3% and reaches 3.729 MHz in sample 13, 0.2% inside the window (calibrate bench, circuit with the 6/8 sense). At fast the sigma is 1.6%. The replica_mismatch bench gives only 0.75% for the replica's gm against the filter cells' mean, so most of the spread comes from elsewhere. Scratch calibrate runs of sample 13, with the mismatch of every other device switched off (mult=1e12), gave the same code with mismatch in cal_ladder alone or in the integrator and comparator alone. With mismatch in the gm cells alone it fell to code 33 and 3.653 MHz. Of the cells' device groups only the switch stacks and the current sources moved the uncalibrated cutoff, by -3.5% and -2.8%. With those two groups in one cell at a time (renamed copies of gm_cell), the three gyrator cells xg12, xg21 and xg23 moved it by -1.4%, -1.9% and -2.1%, xg32 by -0.6%, and xgin, xgrs and the replica by less than 0.2%. With the 0.7% per-cell spread of gm that replica_mismatch implies, one cell's gm would hardly move the cutoff that far, so the gyrator cells' mismatch seems to act through more than their gm at 10 kHz, for example their output conductance or their phase at the cutoff. This is not traced further yet.
 
+
+# Cell matching and tune settling
+
+Failures met while bringing each cell's gm closer to the others' and making the tune lines settle within the search's trials. All figures are from the schematic. The before and after figures of the replica_mismatch (20 samples at slow), gm_cell, tune_settle and calibrate benches come from `signoff sim` runs of the circuit before and after the changes; the others come from scratch runs of copies of those decks on netlist variants, and from a scratch sensitivity run: one cell with bias_gen and tune_gen at slow and code 32, where each device's threshold or sheet resistance was moved in turn, gm read at 10 kHz and scaled by the kit's mismatch sigma for the device's area.
+
+## Where the per-cell spread came from (open)
+Before the changes, one cell's gm spread 0.60% about the six cells' mean (mean of the 20 samples, cell_sigma_pct), with the switch stacks at 0.53%, the tune copies at 0.30%, the injection and tail sources at 0.28% and the strings at 0.21%. The sensitivity run gave 0.72% and split it by device: the tune diode stack MD 0.41%, the tail M5 0.33% (four quarters), the R8 sink M8 0.32%, the fifth switch MS5 0.28%, R8 0.10% and the contact heads of RP1 and RN1 0.08% each. MD sets the drive of all five switches at once, and the tail less the R8 current sets the stagger, so both move every switch. MS5 is the switch that is partly on at the slow corner's codes and shunts most of the string, so MS1 to MS3 hardly count. With the changes the spread is 0.49% (sensitivity run 0.51%): M8 0.31%, M5 0.23%, MS5 0.22%, MD 0.16% and the strings 0.16%.
+
+## Switch area leads the phase at the low codes
+Four times the area on every switch stack (eight 162/0.15 devices) took the cell delay at slow and code 0 from -0.74 to -2.73 ns, and on MS5 alone to -1.76 ns (-1.25 ns with its junctions left out). Even at code 0 the switches conduct (MS1's stack 95 uS, MS5's 6 uS at slow), so their channel capacitance hangs on the taps, and a femtofarad at t5 costs about 4 ps of delay, fifty times one at t1. MD loads only G, so the area went there, and MS5 got 1.56 times its area, which the even finger count of M3 and M4 and the smaller tune copies pay for at the pair sources. Widening every string segment to 5.73 um took the delay at slow and code 0 to -0.84 ns, so only RP1 and RN1 are wide.
+
+## Tune diode stack too long or too wide
+A stack of sixteen 324/0.15 devices, in a candidate that also had the tail at 250/4, took tune_settle at tt from 0.03% to 0.18%. The tail does not load the tune lines, so the long stack, whose inner nodes charge slowly at the lowest codes, is the likely cause, and MD has ten 202/0.15. Eight 324/0.15 devices (twice the switches' W/L) lowered V_GB, and gm at code 32 fell by 18% at slow.
+
+## Tail at four times the area
+In a candidate with M5 at 250/4 (4.6 times the area) the gate capacitance on vbp more than doubled. At slow vbp settled after about 6 us instead of 3 us, the replica's output common mode sat 62 mV low in the first window, the first bit was wrong, and the calibration ended at code 31 and 3.778 MHz (calibrate bench at slow). The tail has 2.1 times its area (162/2.8), which adds about 30 pF to vbp, and bias_settle_mv stays at 0.22 mV at slow. A tail a quarter smaller, for less stagger, put the worst code step at slow at 3.1%.
+
+## Tune lines far from settled
+Before the changes, tune_settle read 7.9, 8.2, 7.4 and 9.5% at tt, slow, fast and fast_high_passives, worst in the window after the step from code 32 to 16. vtp carried the gates of fourteen 108/4 copies and settled with a time constant of about 230 ns at 8 uA, and vtn, fed from it, followed more slowly still. Copies of a quarter of the area (54/2) brought tt to 1.8%. The copies are now 27/1, which their small share of the gm spread allows, and MN1 takes 2.5 I_tune, so the bench reads 0.05 to 0.14%. A tune DAC with twice the unit current settled to 0.06%, but every bench feeds tune_gen with 4 uA + code·0.25 uA, so the DAC's law stays. MN1 at 2 I_tune missed at fast_high_passives (0.26%). M8 at twice the area needs MN1 at 5 I_tune (0.12% at tt), about 0.05 mW at tt.
+
+## Power at the limit
+MN1 at 4 I_tune with M8 at 132/6.1 took the power at tt to 4.028 mW (calibrate bench), over the specification's 4 mW, so MN1 runs at 2.5 I_tune and the tune monitor in tune_gen at a quarter of I_tune; the power at tt is 3.991 mW. Paying with a smaller vbp diode current (MR2 22.5/2, MP1 180/2) moved the other vbp mirrors and took the cell delay at slow to 0.78 ns, so it was reverted.
