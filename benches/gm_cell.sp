@@ -114,6 +114,52 @@ echo "top_source_vsd_v = $&top_source_vsd_v"
 echo "sink_vds_v = $&sink_vds_v"
 echo "vbpc_v = $&vbpc_v"
 
+* top current a side of the free cell, the smaller side
+let top_p = @m.xfree.xm15a.msky130_fd_pr__pfet_01v8[id] + @m.xfree.xm15b.msky130_fd_pr__pfet_01v8[id]
+let top_n = @m.xfree.xm16a.msky130_fd_pr__pfet_01v8[id] + @m.xfree.xm16b.msky130_fd_pr__pfet_01v8[id]
+let top_current_ua = 1e6*top_p
+if top_n lt top_p
+  let top_current_ua = 1e6*top_n
+end
+echo "top_current_ua = $&top_current_ua"
+
+* Saturation margin, V_DS - V_DSAT, of the free cell's signal path and CMFB amplifier and of
+* bias_gen's replicas. The worst device goes on a line of its own, without an equals sign, so
+* that it is not read as a figure.
+let sat_margin = 10
+set sat_worst = none
+foreach device xm9a xm9b xm10a xm10b xm11a xm11b xm12a xm12b xm8 xmta xmtb xma xmb xmf1 xmf2 xmf3 xmf4 xmc3
+  let margin = @m.xfree.{$device}.msky130_fd_pr__nfet_01v8[vds] - @m.xfree.{$device}.msky130_fd_pr__nfet_01v8[vdsat]
+  if margin lt sat_margin
+    let sat_margin = margin
+    set sat_worst = xfree.$device
+  end
+end
+foreach device xm1a xm1b xm2a xm2b xm3a xm3b xm4a xm4b xm5a xm5b xm5c xm5d xm6 xm7 xm15a xm15b xm16a xm16b xm17a xm17b xm18a xm18b xml1 xml2
+  let margin = @m.xfree.{$device}.msky130_fd_pr__pfet_01v8[vds] - @m.xfree.{$device}.msky130_fd_pr__pfet_01v8[vdsat]
+  if margin lt sat_margin
+    let sat_margin = margin
+    set sat_worst = xfree.$device
+  end
+end
+foreach device xmt7 xmt8 xmqa xmqn xmqy xmqz xmns xmnr
+  let margin = @m.xbias.{$device}.msky130_fd_pr__nfet_01v8[vds] - @m.xbias.{$device}.msky130_fd_pr__nfet_01v8[vdsat]
+  if margin lt sat_margin
+    let sat_margin = margin
+    set sat_worst = xbias.$device
+  end
+end
+foreach device xmt6a xmt6c xmt9 xmt5 xmqt xmql xmqlc xmqx xmqxc
+  let margin = @m.xbias.{$device}.msky130_fd_pr__pfet_01v8[vds] - @m.xbias.{$device}.msky130_fd_pr__pfet_01v8[vdsat]
+  if margin lt sat_margin
+    let sat_margin = margin
+    set sat_worst = xbias.$device
+  end
+end
+let sat_margin_mv = 1e3*sat_margin
+echo "sat_margin_mv = $&sat_margin_mv"
+echo "least saturation margin in $sat_worst"
+
 * common-mode shift of the free cell for 1 uA into each output
 let const.cm_rest = out_cm_v
 alter ipushp dc = 1u

@@ -16,11 +16,18 @@ T {Cascode gates} 700 -680 0 0 0.35 0.35 {}
 T {MR3 drives 10 uA into the small diode MP3 (0.6/0.5), which holds vbpc
 a fixed overdrive above that of the cascodes (about 0.17 V at slow and
 0.7 V at fast), so vbpc never reaches the rail. MP4 feeds the NMOS
-diode MN1 (2/2), which sets vbnc and with it the folding node near 0.19 V.} 700 -635 0 0 0.25 0.25 {}
+diode MN1 (0.64/0.35), which sets vbnc and with it the folding nodes.
+It is short and narrow because then its threshold falls at fast as much
+as that of the cascodes, and the folding node stays at 0.19 V at every
+corner. A 2/2 diode let it rise by 30 mV from slow to fast, and then it
+can't be both 100 mV above the sinks' saturation at slow and low enough
+for the cascodes at the output trough at fast. Being one small device,
+MN1 moves every folding node by its mismatch (about 7 mV sigma).} 700 -635 0 0 0.25 0.25 {}
 T {Tail line} 1600 -680 0 0 0.35 0.35 {}
-T {MP5 drives 10 uA into MNT (40/4, nf 8), eight
-5 um units, so vbt gives 1.25 uA to each 5/4
-unit in the cells.} 1600 -635 0 0 0.25 0.25 {}
+T {MP5 drives 10 uA into MNT (160/4, nf 8), eight
+20 um units, so vbt gives 1.25 uA to each 20/4
+unit in the cells and in the replicas. The wide
+unit keeps the amplifier tails saturated at slow.} 1600 -635 0 0 0.25 0.25 {}
 T {Sense current} 1540 580 0 0 0.35 0.35 {}
 T {MRS, 14 devices of 2.5/0.15 in
 series with their gates at vcm,
@@ -35,38 +42,35 @@ to cmr, with the sink MNR (6/8, as MC3) on vbs.
 cmr is the cm voltage that a cell has
 when its outputs sit at vcm.} 1990 625 0 0 0.25 0.25 {}
 T {Sink replica} 2690 580 0 0 0.35 0.35 {}
-T {Half of one cell side, built from single instances of the cell's own devices and held at the
-balance of its CMFB amplifier. MT6A (one injection source) and MT6C (one tail quarter) feed
-MT9 (one pair half, gate at vcm) and the folding node rfold. MQF (16/1) and MQS (5/4)
-copy MF2 and MF4 and follow cmr, and MQA (20/1) and MQN copy MA and MTA. MQA's 6.25 uA goes
-into the diode MQL (one 2.5/0.35 finger), whose gate ptr drives MQT, one top-source half
-(ratio 5), so the replica's top current is half a cell side's at balance. MT5 and MT7, one
-half each of the top and NMOS cascodes, lead into vbn, which the sink copy MT8 (one sink
-half) takes as its gate. The sinks of a cell then carry the pair current plus the top
-current at balance, and the CMFB corrects only mismatch. The six replica nodes carry 3 fF
+T {Half of one cell side, built from single instances of the cell's own devices. MT6A (one
+injection source) and MT6C (one tail quarter) feed MT9 (one pair half, gate at vcm) and the
+folding node rfold. MQN (540/4, 27 units on vbt, 33.75 uA) draws through MQA (100/1) from
+the diode MQL, one top-source half, whose gate ptr drives MQT, another. The cascode MQLC, one
+cascode half, holds MQL's drain where the cells' top sources have theirs, so MQT carries what
+MQL does and the top current is a ratio of vbt at every corner. MQA's gate is on vbnc, which
+keeps MQN's drain near 0.25 V at every corner, where a copy of the amplifier tail's node had
+cost it 4% at slow. MT5 and MT7, one half each of the top and NMOS cascodes, lead into vbn,
+which the sink copy MT8 (one sink half) takes as its gate. The PMOS cascodes have their wells
+on their sources, as in the cell. The sinks of a cell then carry the pair current plus the
+top current at balance, and the CMFB corrects only mismatch. The replica nodes carry 3 fF
 wire loads. The bias lines are loaded in the level above.} 2690 625 0 0 0.25 0.25 {}
 T {Top-source reference} 4000 580 0 0 0.35 0.35 {}
-T {MQX (5/0.35, nf 2) is the diode of vbpt,
-where the RL of every cell returns. Its
-two 2.5 um fingers copy two top-source
-fingers. It is fed through MQY (40/1,
-nf 2), two copies of MA with the gate on
-rfb, from MQZ (50/4, nf 10), ten 5 um
-units on vbt, 12.5 uA. The stack is one
-side of a cell's CMFB amplifier twice
-over, so vbpt sits at the top sources'
-gate voltage for 6.25 uA a finger and
-follows the current the amplifier tail
-really gives, also when that tail runs
-short of headroom at slow.
+T {MQX (17.85/0.5, nf 5) is the diode of vbpt,
+where the RL of every cell returns. Like MQL
+it is one top-source half under a cascode
+half, MQXC, and it is fed as MQL is, through
+MQY (100/1) from MQZ (540/4, 27 units), so
+vbpt sits at the top sources' gate voltage for
+the replica's top current and the amplifiers
+balance with no current in RL.
 The replica keeps its own diode on ptr,
 which vbpt does not load. At power-up
 the cells' pt nodes sit at vdd, and
 their RL currents would lift a shared
 node, cut the replica's top copy and
 with it vbn, and the IP would latch
-with its top sources off. rty and vbpt
-carry 3 fF wire loads here.} 4000 625 0 0 0.25 0.25 {}
+with its top sources off. rty, qxc and
+vbpt carry 3 fF wire loads here.} 4000 625 0 0 0.25 0.25 {}
 N -120 -420 4150 -420 {lab=vdd}
 N -120 520 4150 520 {lab=vss}
 N 0 420 0 450 {}
@@ -152,8 +156,6 @@ N 3150 420 3150 450 {}
 N 3150 450 3150 520 {lab=vss}
 N 3400 420 3400 450 {}
 N 3400 450 3400 520 {lab=vss}
-N 3650 420 3650 450 {}
-N 3650 450 3650 520 {lab=vss}
 N 2690 -340 2710 -340 {lab=vbp}
 N 2990 -340 3010 -340 {lab=vbp}
 N 2750 -310 2750 -280 {lab=rsp}
@@ -166,7 +168,7 @@ N 2850 -130 2850 240 {lab=rfold}
 N 2850 240 3150 240 {lab=rfold}
 N 3150 -310 3150 -230 {lab=rtop}
 N 3090 -200 3110 -200 {lab=vbpc}
-N 3150 -200 3210 -200 {lab=vdd}
+N 3150 -200 3210 -200 {lab=rtop}
 N 3150 -170 3150 30 {lab=vbn}
 N 3150 -70 3210 -70 {lab=vbn}
 N 3090 60 3110 60 {lab=vbnc}
@@ -175,38 +177,40 @@ N 3150 90 3150 390 {lab=rfold}
 N 3090 420 3110 420 {lab=vbn}
 N 3190 -340 3360 -340 {lab=ptr}
 N 3300 -340 3300 -260 {lab=ptr}
-N 3300 -260 3400 -260 {lab=ptr}
-N 3400 -310 3400 30 {lab=ptr}
+N 3400 -310 3400 -230 {lab=qlc}
+N 3400 -170 3400 30 {lab=ptr}
 N 3340 60 3400 60 {lab=vss}
 N 3400 90 3400 390 {lab=rta}
 N 3340 420 3360 420 {lab=vbt}
-N 3650 -420 3650 -130 {lab=vdd}
-N 3590 -100 3610 -100 {lab=cmr}
-N 3650 -100 3710 -100 {lab=vss}
-N 3650 -70 3650 390 {lab=rfb}
-N 3440 60 3650 60 {lab=rfb}
-N 3590 420 3610 420 {lab=vbt}
 N 2850 -240 2910 -240 {}
 N 2790 100 2850 100 {}
 N 3090 -280 3150 -280 {}
 N 3340 -120 3400 -120 {}
 N 3340 240 3400 240 {}
-N 3590 240 3650 240 {}
 N 4020 -420 4020 -370 {lab=vdd}
 N 4020 -370 4020 -340 {}
 N 3960 -340 3980 -340 {lab=vbpt}
 N 3960 -340 3960 -260 {lab=vbpt}
-N 3960 -260 4020 -260 {lab=vbpt}
-N 4020 -310 4020 30 {lab=vbpt}
+N 4020 -310 4020 -230 {lab=qxc}
+N 4020 -170 4020 30 {lab=vbpt}
 N 4020 90 4020 390 {lab=rty}
 N 4020 60 4080 60 {lab=vss}
-N 3960 60 3980 60 {lab=rfb}
+N 3960 60 3980 60 {lab=vbnc}
 N 3960 240 4020 240 {lab=rty}
 N 4020 -30 4080 -30 {lab=vbpt}
 N 4020 420 4020 450 {}
 N 4020 450 4020 520 {lab=vss}
 N 3960 420 3980 420 {lab=vbt}
 N 3960 -100 4020 -100 {lab=vbpt}
+N 3440 60 3460 60 {lab=vbnc}
+N 3340 -200 3360 -200 {lab=vbpc}
+N 3400 -200 3460 -200 {lab=qlc}
+N 3460 -200 3460 -260 {lab=qlc}
+N 3400 -260 3500 -260 {lab=qlc}
+N 3960 -200 3980 -200 {lab=vbpc}
+N 4020 -200 4080 -200 {lab=qxc}
+N 4080 -200 4080 -260 {lab=qxc}
+N 4020 -260 4120 -260 {lab=qxc}
 C {ipin.sym} -420 -320 0 0 {name=p1 lab=ibias}
 C {ipin.sym} -420 -280 0 0 {name=p2 lab=vcm}
 C {opin.sym} -420 -240 0 0 {name=p3 lab=ibdac}
@@ -228,35 +232,34 @@ C {sky130_fd_pr/pfet_01v8.sym} 780 -340 0 0 {name=MP3 W=0.6 L=0.5 nf=1 mult=1 mo
 C {sky130_fd_pr/nfet_01v8.sym} 780 420 0 0 {name=MR3 W=10 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1030 -340 0 0 {name=MP4 W=80 L=2 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1330 -340 0 0 {name=MP5 W=80 L=2 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1370 420 0 1 {name=MNT W=40 L=4 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1070 420 0 1 {name=MN1 W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1370 420 0 1 {name=MNT W=160 L=4 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1070 420 0 1 {name=MN1 W=0.64 L=0.35 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1630 -340 0 0 {name=MRS[1:14] W=2.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1670 420 0 1 {name=MNS W=4 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 2030 -340 0 0 {name=MRA[1:10] W=2.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 2370 -340 0 1 {name=MRB[1:10] W=2.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 2180 420 0 0 {name=MNR W=6 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 4000 -340 0 0 {name=MQX W=5 L=0.35 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 4000 60 0 0 {name=MQY W=40 L=1 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 4000 420 0 0 {name=MQZ W=50 L=4 nf=10 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 4000 -340 0 0 {name=MQX W=17.85 L=0.5 nf=5 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4000 60 0 0 {name=MQY W=100 L=1 nf=5 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4000 420 0 0 {name=MQZ W=540 L=4 nf=27 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 2730 -340 0 0 {name=MT6A W=162 L=2 nf=3 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 2970 -340 0 1 {name=MT6C W=108 L=2 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 2830 -160 0 0 {name=MT9 W=180 L=0.15 nf=18 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 3630 -100 0 0 {name=MQF W=16 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 3630 420 0 0 {name=MQS W=5 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 3420 60 0 1 {name=MQA W=20 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 3380 420 0 0 {name=MQN W=25 L=4 nf=5 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 3380 -340 0 0 {name=MQL W=2.5 L=0.35 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 3170 -340 0 1 {name=MQT W=12.5 L=0.35 nf=5 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3380 -200 0 0 {name=MQLC W=27 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 4000 -200 0 0 {name=MQXC W=27 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3420 60 0 1 {name=MQA W=100 L=1 nf=5 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3380 420 0 0 {name=MQN W=540 L=4 nf=27 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3380 -340 0 0 {name=MQL W=17.85 L=0.5 nf=5 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3170 -340 0 1 {name=MQT W=17.85 L=0.5 nf=5 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 3130 -200 0 0 {name=MT5 W=27 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 3130 60 0 0 {name=MT7 W=40 L=0.75 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 3130 420 0 0 {name=MT8 W=135 L=2 nf=5 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3130 60 0 0 {name=MT7 W=64 L=0.75 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3130 420 0 0 {name=MT8 W=135 L=2.5 nf=5 mult=1 model=nfet_01v8 spiceprefix=X}
 C {parax_cap.sym} 2790 110 0 0 {name=CW_rfold gnd=vss value=3f m=1 lvs_ignore=open}
 C {parax_cap.sym} 3090 -270 0 0 {name=CW_rtop gnd=vss value=3f m=1 lvs_ignore=open}
 C {parax_cap.sym} 3340 -110 0 0 {name=CW_ptr gnd=vss value=3f m=1 lvs_ignore=open}
 C {parax_cap.sym} 3960 250 0 0 {name=CW_rty gnd=vss value=3f m=1 lvs_ignore=open}
 C {parax_cap.sym} 3960 -90 0 0 {name=CW_vbpt gnd=vss value=3f m=1 lvs_ignore=open}
 C {parax_cap.sym} 2880 -230 0 0 {name=CW_rsp gnd=vss value=3f m=1 lvs_ignore=open}
-C {parax_cap.sym} 3590 250 0 0 {name=CW_rfb gnd=vss value=3f m=1 lvs_ignore=open}
 C {parax_cap.sym} 3340 250 0 0 {name=CW_rta gnd=vss value=3f m=1 lvs_ignore=open}
 C {lab_pin.sym} -120 -420 0 0 {name=l1 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -120 520 0 0 {name=l2 sig_type=std_logic lab=vss}
@@ -288,24 +291,29 @@ C {lab_pin.sym} 2690 -340 0 0 {name=l27 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 3010 -340 0 1 {name=l28 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 2790 -160 0 0 {name=l29 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 3090 -200 0 0 {name=l30 sig_type=std_logic lab=vbpc}
-C {lab_pin.sym} 3210 -200 0 1 {name=l31 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3210 -200 0 1 {name=l31 sig_type=std_logic lab=rtop}
 C {lab_pin.sym} 3210 -70 0 1 {name=l32 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 3090 60 0 0 {name=l33 sig_type=std_logic lab=vbnc}
 C {lab_pin.sym} 3210 60 0 1 {name=l34 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3090 420 0 0 {name=l35 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 3340 60 0 0 {name=l36 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3340 420 0 0 {name=l37 sig_type=std_logic lab=vbt}
-C {lab_pin.sym} 3590 -100 0 0 {name=l38 sig_type=std_logic lab=cmr}
-C {lab_pin.sym} 3710 -100 0 1 {name=l39 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 3590 420 0 0 {name=l40 sig_type=std_logic lab=vbt}
 C {lab_pin.sym} 2910 -240 0 1 {name=l41 sig_type=std_logic lab=rsp}
 C {lab_pin.sym} 2790 100 0 0 {name=l42 sig_type=std_logic lab=rfold}
 C {lab_pin.sym} 3090 -280 0 0 {name=l43 sig_type=std_logic lab=rtop}
 C {lab_pin.sym} 3340 -120 0 0 {name=l44 sig_type=std_logic lab=ptr}
 C {lab_pin.sym} 3340 240 0 0 {name=l45 sig_type=std_logic lab=rta}
-C {lab_pin.sym} 3590 240 0 0 {name=l46 sig_type=std_logic lab=rfb}
 C {lab_pin.sym} 4080 -30 0 1 {name=l47 sig_type=std_logic lab=vbpt}
 C {lab_pin.sym} 3960 420 0 0 {name=l48 sig_type=std_logic lab=vbt}
 C {lab_pin.sym} 4080 60 0 1 {name=l49 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 3960 60 0 0 {name=l50 sig_type=std_logic lab=rfb}
+C {lab_pin.sym} 3960 60 0 0 {name=l50 sig_type=std_logic lab=vbnc}
 C {lab_pin.sym} 3960 240 0 0 {name=l51 sig_type=std_logic lab=rty}
+C {lab_pin.sym} 3460 60 0 1 {name=l52 sig_type=std_logic lab=vbnc}
+C {lab_pin.sym} 3300 -260 0 0 {name=l53 sig_type=std_logic lab=ptr}
+C {lab_pin.sym} 3340 -200 0 0 {name=l54 sig_type=std_logic lab=vbpc}
+C {lab_pin.sym} 3500 -260 0 1 {name=l55 sig_type=std_logic lab=qlc}
+C {lab_pin.sym} 3960 -260 0 0 {name=l56 sig_type=std_logic lab=vbpt}
+C {lab_pin.sym} 3960 -200 0 0 {name=l57 sig_type=std_logic lab=vbpc}
+C {lab_pin.sym} 4120 -260 0 1 {name=l58 sig_type=std_logic lab=qxc}
+C {parax_cap.sym} 3500 -250 0 0 {name=CW_qlc gnd=vss value=3f m=1 lvs_ignore=open}
+C {parax_cap.sym} 4120 -250 0 0 {name=CW_qxc gnd=vss value=3f m=1 lvs_ignore=open}

@@ -33,17 +33,27 @@ Its W/L keeps it saturated with G near
 shortfall would move every node's common
 mode.} 1480 1285 0 0 0.25 0.25 {}
 T {Top sources} 1960 1240 0 0 0.35 0.35 {}
-T {M15 and M16 are two 12.5/0.35 halves a side
-(nf 5, 2.5 um fingers) with their gates on pt.
-They carry 62.5 uA a side, which the THD at the
-highest codes needs, and are short and narrow
-to keep their gate capacitance off pt. At
-balance pt sits at vbpt, where the diode MQX
-in bias_gen (2.5/0.35 fingers at 6.25 uA) sets
-the current of each finger.
+T {M15 and M16 are two 17.85/0.5 halves a side
+(nf 5, 3.57 um fingers) with their gates on pt.
+Their current is a ratio set in bias_gen: the
+replica's top copy MQT is one of these halves,
+and its gate comes from the diode MQL, another,
+whose drain a cascode holds where the top
+sources' drains sit. Without that cascode the
+diode sat 0.8 V deeper into saturation and the
+copy carried only 86% of its share, so the top
+current was 49 uA a side at slow. Now it is
+63 uA at slow and 67 uA at fast, 17 uA above the
+46 uA peak of a cell on N1 or N3. At 0.5 um the
+diode and the copy, which set all seven cells at
+once, mismatch less than at 0.35 um. Longer
+sources would load pt.
 The cascodes M17 and M18 are two 27/0.5 halves
-a side. The halves let the replica in bias_gen
-use one.} 1960 1285 0 0 0.25 0.25 {}
+a side. Their wells sit on their own sources,
+which takes the body effect off their gate
+voltage and leaves the top sources 120 mV above
+saturation at slow. The halves let the replica
+in bias_gen use one.} 1960 1285 0 0 0.25 0.25 {}
 T {Common-mode feedback} 2640 1240 0 0 0.35 0.35 {}
 T {The triode stacks MC1 (gates on cmp) and MC2 (gates on cmn) run from vdd to cm, ten
 2.5/0.15 devices each. They are stacked for area, as one short device would mismatch by
@@ -51,15 +61,16 @@ T {The triode stacks MC1 (gates on cmp) and MC2 (gates on cmn) run from vdd to c
 the triode overdrive. The stacks drop 94 mV at slow, 186 at tt and 288 at fast, so a node
 shift moves cm more than the amplifier's offsets do. At twice the current a stack under
 mismatch saturates at slow, cm falls to vss and the node latches high.
-The followers MF1 (cm) and MF2 (cmr) run at 1.25 uA on MF3 and MF4 (5/4, one 5 um unit
-on vbt) and shift both down to where an NMOS pair works. The sense nodes sit only
-about 0.1 V under vdd at slow, so the followers (16/1) and the pair MA and MB (20/1) are wide and
-short. In weak inversion their gate-source voltage is low, and the tails keep their
-headroom at slow. The pair's transconductance is set by RDEG (0.35/87, about 85 kOhm)
-between the sources taa and tab of the two halves rather than by its length. It comes to
-about 20 uS, so the loop's crossover stays at 4 to 7 MHz. Each half has its own tail, MTA
-and MTB (25/4, nf 5, five 5 um units on vbt, 6.25 uA). The load mirror ML1 (diode on pd)
-and ML2 is 40/2. It is long for matching, because its mismatch is an input offset, and
+The followers MF1 (cm) and MF2 (cmr) run at 1.25 uA on MF3 and MF4 (one 20/4 unit on
+vbt) and shift both down to where an NMOS pair works. The sense nodes sit only about 0.1 V
+under vdd at slow, so the followers (40/0.5, nf 2) and the pair MA and MB (20/0.5) are wide
+and short, which keeps their gate-source voltage low in weak inversion. Wider still, they
+load cm and fa and cost phase margin at slow. The pair's transconductance is set by RDEG
+(0.35/87, about 85 kOhm) between the sources taa and tab of the two halves rather than by
+its length. It comes to about 20 uS, so the loop's crossover stays at 5 to 8 MHz at fast and 9 to 14 MHz at slow. Each
+half has its own tail, MTA and MTB (80/4, nf 4, four 20/4 units on vbt, 5 uA). The wide
+units keep the tails' saturation voltage low, so that they stay 100 mV above saturation
+at slow. The load mirror ML1 (diode on pd) and ML2 is 40/2. It is long for matching, because its mismatch is an input offset, and
 wide so that pd sits at the top sources' gate voltage and the two drains see the same
 voltage at balance, which keeps the systematic offset out.
 The amplifier's output pt is a high-impedance node. A diode load there would pass the
@@ -74,12 +85,16 @@ CC1 and CC2, drawn at the outputs, are 19x19 MIM (0.72 pF) from each output to v
 are the common-mode load that, with RZ and MCZ, sets the crossover of each node's
 common-mode loop, and the filter's trim counts them in its node capacitances.} 2640 1285 0 0 0.25 0.25 {}
 T {Folded cascode} -60 1440 0 0 0.35 0.35 {}
-T {Sinks M9 and M10 in two 135/2 halves (nf 5), half the area of
+T {Sinks M9 and M10 in two 135/2.5 halves (nf 5), half the area of
 the first cut, because their gate-drain and junction capacitance
-set most of the cell delay. The cascodes M11 and M12 are two
-40/0.75 halves (nf 2) a side, so that the replica in bias_gen can
-use one. 0.75 um is a compromise between delay and output
-resistance.} -60 1485 0 0 0.25 0.25 {}
+set most of the cell delay. They carry the top current too and
+give most of the noise. At 2.5 um their transconductance and 1/f
+noise are lower for the same drain capacitance, which pays for
+the higher top current at fast. The cascodes M11 and M12 are two
+64/0.75 halves (nf 2) a side. They are wide for a low saturation
+voltage, which must fit between the 0.19 V folding node and the
+0.3 V output trough at fast_high_passives. The halves let the
+replica in bias_gen use one.} -60 1485 0 0 0.25 0.25 {}
 T {Wire loads} -420 440 0 0 0.35 0.35 {}
 T {Estimated from the routing we expect,
 and drawn as parax_cap, which the LVS
@@ -224,8 +239,8 @@ N 1940 -320 1960 -320 {lab=pt}
 N 2440 -320 2460 -320 {lab=pt}
 N 2000 -290 2000 -210 {lab=up}
 N 2400 -290 2400 -210 {lab=un}
-N 2000 -180 2080 -180 {lab=vdd}
-N 2320 -180 2400 -180 {lab=vdd}
+N 2000 -180 2080 -180 {lab=up}
+N 2320 -180 2400 -180 {lab=un}
 N 1940 -180 1960 -180 {lab=vbpc}
 N 2440 -180 2460 -180 {lab=vbpc}
 N 2000 -150 2000 30 {lab=outn}
@@ -361,23 +376,23 @@ C {sky130_fd_pr/pfet_01v8.sym} 680 600 0 0 {name=MS5[1:4] W=81 L=0.15 nf=1 mult=
 C {sky130_fd_pr/res_high_po.sym} 1600 -200 0 0 {name=R8 W=2.85 L=42 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/pfet_01v8.sym} 1580 -30 0 0 {name=MD[1:4] W=81 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1580 160 0 0 {name=M8 W=108 L=5 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 380 1040 0 0 {name=M9A,M9B W=135 L=2 nf=5 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1020 1040 0 1 {name=M10A,M10B W=135 L=2 nf=5 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 200 940 0 0 {name=M11A,M11B W=40 L=0.75 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 940 0 1 {name=M12A,M12B W=40 L=0.75 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1980 -320 0 0 {name=M15A,M15B W=12.5 L=0.35 nf=5 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 2420 -320 0 1 {name=M16A,M16B W=12.5 L=0.35 nf=5 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 380 1040 0 0 {name=M9A,M9B W=135 L=2.5 nf=5 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1020 1040 0 1 {name=M10A,M10B W=135 L=2.5 nf=5 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 940 0 0 {name=M11A,M11B W=64 L=0.75 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 940 0 1 {name=M12A,M12B W=64 L=0.75 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1980 -320 0 0 {name=M15A,M15B W=17.85 L=0.5 nf=5 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2420 -320 0 1 {name=M16A,M16B W=17.85 L=0.5 nf=5 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1980 -180 0 0 {name=M17A,M17B W=27 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 2420 -180 0 1 {name=M18A,M18B W=27 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 2600 -320 0 0 {name=MC1[1:10] W=2.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 3000 -320 0 1 {name=MC2[1:10] W=2.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 2780 1040 0 0 {name=MC3 W=6 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 3080 400 0 0 {name=MF1 W=16 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 3820 400 0 1 {name=MF2 W=16 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 3080 1040 0 0 {name=MF3 W=5 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 3820 1040 0 1 {name=MF4 W=5 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 3280 700 0 0 {name=MA W=20 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 3620 700 0 1 {name=MB W=20 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3080 400 0 0 {name=MF1 W=40 L=0.5 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3820 400 0 1 {name=MF2 W=40 L=0.5 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3080 1040 0 0 {name=MF3 W=20 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3820 1040 0 1 {name=MF4 W=20 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3280 700 0 0 {name=MA W=20 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3620 700 0 1 {name=MB W=20 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 3580 -320 0 0 {name=ML1 W=40 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 3320 -320 0 1 {name=ML2 W=40 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/res_high_po.sym} 3440 -190 0 0 {name=RL W=0.35 L=60 model=res_high_po spiceprefix=X mult=1}
@@ -481,8 +496,8 @@ C {lab_pin.sym} 330 1040 0 0 {name=l66 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1070 1040 0 1 {name=l67 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1940 -320 0 0 {name=l68 sig_type=std_logic lab=pt}
 C {lab_pin.sym} 2460 -320 0 1 {name=l69 sig_type=std_logic lab=pt}
-C {lab_pin.sym} 2080 -180 0 1 {name=l70 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2320 -180 0 0 {name=l71 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2080 -180 0 1 {name=l70 sig_type=std_logic lab=up}
+C {lab_pin.sym} 2320 -180 0 0 {name=l71 sig_type=std_logic lab=un}
 C {lab_pin.sym} 1940 -180 0 0 {name=l72 sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} 2460 -180 0 1 {name=l73 sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} 2620 -370 0 0 {name=l74 sig_type=std_logic lab=vdd,mc1[1:9]}
@@ -521,8 +536,8 @@ C {lab_pin.sym} 3400 -190 0 0 {name=l108 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3400 -30 0 0 {name=l109 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3500 140 0 0 {name=l110 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 3360 40 0 0 {name=l111 sig_type=std_logic lab=cz}
-C {sky130_fd_pr/nfet_01v8.sym} 3280 1040 0 0 {name=MTA W=25 L=4 nf=5 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 3620 1040 0 1 {name=MTB W=25 L=4 nf=5 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3280 1040 0 0 {name=MTA W=80 L=4 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3620 1040 0 1 {name=MTB W=80 L=4 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/res_high_po.sym} 3450 880 0 0 {name=RDEG W=0.35 L=87 model=res_high_po spiceprefix=X mult=1}
 C {parax_cap.sym} 3270 910 0 0 {name=CW_taa gnd=vss value=2f m=1 lvs_ignore=open}
 C {parax_cap.sym} 3630 910 0 0 {name=CW_tab gnd=vss value=2f m=1 lvs_ignore=open}

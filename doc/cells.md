@@ -28,7 +28,7 @@ Positive transconductance: with inp above inn, differential current flows out of
 | vbpc | PMOS cascode gate |
 | vbn | NMOS sink gate |
 | vbnc | NMOS cascode gate |
-| vbt | NMOS gate of the CMFB amplifier's tail and follower sinks, 2.5 uA per 10/4 unit |
+| vbt | NMOS gate of the CMFB amplifier's tail and follower sinks, 1.25 uA per 20/4 unit |
 | vbs | NMOS gate of the sink of the triode sense current |
 | cmr | CMFB reference, the cm voltage that a cell's sense stacks give when its outputs sit at vcm (gate load only) |
 | vtn | Gate of the local R8 sink M8 (NMOS, 1.35 times the vtn diode of tune_gen, so it carries 1.35 I_tune) |
@@ -37,7 +37,7 @@ Positive transconductance: with inp above inn, differential current flows out of
 
 ## bias_gen
 
-The CMFB amplifier of a gm_cell compares the voltage cm of its triode sense stacks with cmr and drives pt, the gate of the cell's top sources, which a long resistor ties to vbpt. bias_gen makes cmr from two stacks equal to a cell's, with their gates at vcm, so cm equals cmr when the cell's outputs sit at vcm. The sense current comes from vbs, which a saturated stack with its gate at vcm sets, so the sense drop stays near a quarter of the triode's overdrive at every corner. vbt biases the amplifiers' tails and followers. vbpt is a diode of top-source fingers fed through copies of one amplifier side, so it sits at the top sources' gate voltage for the current that the amplifiers' tails actually give, and the resistor currents of the cells return there and not into the replica. vbn comes from a replica of one cell side held at the amplifier's balance, so the sinks carry the pair current plus the top current and the CMFB only has to correct mismatch.
+The CMFB amplifier of a gm_cell compares the voltage cm of its triode sense stacks with cmr and drives pt, the gate of the cell's top sources, which a long resistor ties to vbpt. bias_gen makes cmr from two stacks equal to a cell's, with their gates at vcm, so cm equals cmr when the cell's outputs sit at vcm. The sense current comes from vbs, which a saturated stack with its gate at vcm sets, so the sense drop stays near a quarter of the triode's overdrive at every corner. vbt biases the amplifiers' tails and followers. vbn comes from a replica of half a cell side, so the sinks carry the pair current plus the top current and the CMFB only has to correct mismatch. The replica's top copy takes its gate from a diode of top-source fingers under a cascode, which holds the diode's drain where the cells' top sources have theirs, so the top current is a fixed ratio of vbt at every corner (27 units of 1.25 uA into five fingers, about 65 uA a side). vbpt is a second diode of the same kind and current, so it sits at the top sources' gate voltage at balance, and the resistor currents of the cells return there and not into the replica.
 
 | Port | Function |
 |---|---|
