@@ -118,3 +118,21 @@ The rows still missed (out_cm_mismatch, thd_mismatch) stay listed. The next step
 ## Calibrated cutoff spread at slow (open)
 Over the 20 samples at slow the calibrated cutoff has a sigma of 3.3% and reaches 3.729 MHz in sample 13, 0.2% inside the window (calibrate bench, circuit with the 6/8 sense). At fast the sigma is 1.6%. The replica_mismatch bench gives only 0.75% for the replica's gm against the filter cells' mean, so most of the spread comes from elsewhere. Scratch calibrate runs of sample 13, with the mismatch of every other device switched off (mult=1e12), gave the same code with mismatch in cal_ladder alone or in the integrator and comparator alone. With mismatch in the gm cells alone it fell to code 33 and 3.653 MHz. Of the cells' device groups only the switch stacks and the current sources moved the uncalibrated cutoff, by -3.5% and -2.8%. With those two groups in one cell at a time (renamed copies of gm_cell), the three gyrator cells xg12, xg21 and xg23 moved it by -1.4%, -1.9% and -2.1%, xg32 by -0.6%, and xgin, xgrs and the replica by less than 0.2%. With the 0.7% per-cell spread of gm that replica_mismatch implies, one cell's gm would hardly move the cutoff that far, so the gyrator cells' mismatch seems to act through more than their gm at 10 kHz, for example their output conductance or their phase at the cutoff. This is not traced further yet.
 
+
+## Top current short of its ratio
+The top sources carried 48.8, 52.4 and 54.9 uA a side at slow, tt and fast against the 62.5 uA of the cell's notes (scratch .op of the gm_cell bench circuit at code 32, commit d365692). The replica's top copy MQT took its gate from the one-finger diode MQL, which ran at its own gate-source voltage (1.06 V at tt) while the top sources sit only 90 mV above saturation (0.25 V). The copy carried 0.86 of its share at every corner. The diode's current, from MQN on the amplifier tail's replica node, fell a further 4% at slow, where that node was 0.12 V. The diodes MQL and MQX are now top-source halves under cascode halves (MQLC, MQXC), and MQA's gate is on vbnc. The top current is 62.9, 65.2 and 67.2 uA at slow, tt and fast (gm_cell bench, top_current_ua). The spread that is left comes from the vbp current, which MR2 gives 2.3% low at slow and 2.0% high at fast because its drain sits on vbp.
+
+## Headroom of the CMFB amplifier at slow
+To lift the amplifier's tail node at slow we first widened the followers and the pair three times (48/1 and 60/1). The tails reached 105 mV of margin, but the worst CMFB phase margin fell to 40 degrees at fast and 5 degrees at slow (cmfb bench, scratch netlists). Widening only the pair (60/0.5) cost 10 degrees at slow, only the followers (48/0.5) 8 degrees. The kept fix gets most of the voltage from the tails: 20/4 units of vbt, four of them in each tail, with followers of 40/0.5 and the pair at 20/0.5. The tails now have 105 mV at slow and the worst phase margin is 54.6 degrees at tt and 57.7 at fast.
+
+## Top sources squeezed by the PMOS cascodes
+With the higher current the top sources kept only 72 mV of margin at slow. Cascodes at 0.35 um gave them 109 mV but halved the PMOS side's output resistance (9.8 to 5 MOhm at fast), and cascodes at 0.75 and 1 um left the top sources 47 and -3 mV at fast (gm_cell bench, scratch netlists). The cascodes stay at 0.5 um with their wells on their own sources, which gives the top sources 124 mV at slow.
+
+## Folding node between the sinks and the output trough
+Raising vbnc (MN1 1.6/2) for the sinks' 100 mV at slow took THD at fast from -43.7 to -38.1 dB, and narrower sinks with a higher folding node to -36 dB (held-code transients of the calibrate bench's small-signal deck at code 24). The NMOS cascodes leave saturation at the 0.3 V trough, and with a 2/2 diode the folding node rises 30 mV from slow to fast. Stacks of four short diodes behaved like a long one. A single short narrow MN1 (0.64/0.35) holds the folding node at 0.186 to 0.188 V at the four corners.
+
+## Noise and delay of the sinks
+Sinks of 200/2 gave 289.5 uVrms at fast. At 200/2.5 they gave 280 uVrms and -42.7 dB at fast_high_passives, but 1.17 ns of cell delay at fast. Sinks of 135/2 gave 289 uVrms and 0.93 ns (noise from scratch .noise runs at code 24, delay from the gm_cell bench). The kept sinks are 135/2.5, with 279.2 uVrms at fast (calibrate bench). The cost is cell delay: 1.02 ns at fast against 0.88 before (gm_cell bench), because the sinks sit closer to triode at fast, where their drain capacitance grows. Output resistance fell from 0.91 to 0.84 MOhm at fast, since the cascodes carry more current (open).
+
+## Reference from the ibias diode
+MQN and MQZ as L = 2 mirrors of MR1 on ibias, to skip the vbp mirror, spread 5.86 to 6.09 uA from slow to fast, no flatter than the vbt route, with four times the mismatch of the 27-unit devices (scratch .op). Not kept.
