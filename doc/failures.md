@@ -150,3 +150,21 @@ Before the changes, tune_settle read 7.9, 8.2, 7.4 and 9.5% at tt, slow, fast an
 
 ## Power at the limit
 MN1 at 4 I_tune with M8 at 132/6.1 took the power at tt to 4.028 mW (calibrate bench), over the specification's 4 mW, so MN1 runs at 2.5 I_tune and the tune monitor in tune_gen at a quarter of I_tune; the power at tt is 3.991 mW. Paying with a smaller vbp diode current (MR2 22.5/2, MP1 180/2) moved the other vbp mirrors and took the cell delay at slow to 0.78 ns, so it was reverted.
+
+## Top current short of its ratio
+The top sources carried 48.8, 52.4 and 54.9 uA a side at slow, tt and fast against the 62.5 uA of the cell's notes (scratch .op of the gm_cell bench circuit at code 32, commit d365692). The replica's top copy MQT took its gate from the one-finger diode MQL, which ran at its own gate-source voltage (1.06 V at tt) while the top sources sit only 90 mV above saturation (0.25 V). The copy carried 0.86 of its share at every corner. The diode's current, from MQN on the amplifier tail's replica node, fell a further 4% at slow, where that node was 0.12 V. The diodes MQL and MQX are now top-source halves under cascode halves (MQLC, MQXC), and MQA's gate is on vbnc. The top current is 62.9, 65.2 and 67.2 uA at slow, tt and fast (gm_cell bench, top_current_ua). The spread that is left comes from the vbp current, which MR2 gives 2.3% low at slow and 2.0% high at fast because its drain sits on vbp.
+
+## Headroom of the CMFB amplifier at slow
+To lift the amplifier's tail node at slow we first widened the followers and the pair three times (48/1 and 60/1). The tails reached 105 mV of margin, but the worst CMFB phase margin fell to 40 degrees at fast and 5 degrees at slow (cmfb bench, scratch netlists). Widening only the pair (60/0.5) cost 10 degrees at slow, only the followers (48/0.5) 8 degrees. The kept fix gets most of the voltage from the tails: 20/4 units of vbt, four of them in each tail, with followers of 40/0.5 and the pair at 20/0.5. The tails now have 105 mV at slow and the worst phase margin is 54.6 degrees at tt and 57.7 at fast.
+
+## Top sources squeezed by the PMOS cascodes
+With the higher current the top sources kept only 72 mV of margin at slow. Cascodes at 0.35 um gave them 109 mV but halved the PMOS side's output resistance (9.8 to 5 MOhm at fast), and cascodes at 0.75 and 1 um left the top sources 47 and -3 mV at fast (gm_cell bench, scratch netlists). The cascodes stay at 0.5 um with their wells on their own sources, which gives the top sources 124 mV at slow.
+
+## Folding node between the sinks and the output trough
+Raising vbnc (MN1 1.6/2) for the sinks' 100 mV at slow took THD at fast from -43.7 to -38.1 dB, and narrower sinks with a higher folding node to -36 dB (held-code transients of the calibrate bench's small-signal deck at code 24). The NMOS cascodes leave saturation at the 0.3 V trough, and with a 2/2 diode the folding node rises 30 mV from slow to fast. Stacks of four short diodes behaved like a long one. A single short narrow MN1 (0.64/0.35) holds the folding node at 0.186 to 0.188 V at the four corners.
+
+## Noise and delay of the sinks
+Sinks of 200/2 gave 289.5 uVrms at fast. At 200/2.5 they gave 280 uVrms and -42.7 dB at fast_high_passives, but 1.17 ns of cell delay at fast. Sinks of 135/2 gave 289 uVrms and 0.93 ns (noise from scratch .noise runs at code 24, delay from the gm_cell bench). The kept sinks are 135/2.5, with 279.2 uVrms at fast (calibrate bench). The cost is cell delay: 1.02 ns at fast against 0.88 before (gm_cell bench), because the sinks sit closer to triode at fast, where their drain capacitance grows. Output resistance fell from 0.91 to 0.84 MOhm at fast, since the cascodes carry more current (open).
+
+## Reference from the ibias diode
+MQN and MQZ as L = 2 mirrors of MR1 on ibias, to skip the vbp mirror, spread 5.86 to 6.09 uA from slow to fast, no flatter than the vbt route, with four times the mismatch of the 27-unit devices (scratch .op). Not kept.
