@@ -151,6 +151,10 @@ Before the changes, tune_settle read 7.9, 8.2, 7.4 and 9.5% at tt, slow, fast an
 ## Power at the limit
 MN1 at 4 I_tune with M8 at 132/6.1 took the power at tt to 4.028 mW (calibrate bench), over the specification's 4 mW, so MN1 runs at 2.5 I_tune and the tune monitor in tune_gen at a quarter of I_tune; the power at tt is 3.991 mW. Paying with a smaller vbp diode current (MR2 22.5/2, MP1 180/2) moved the other vbp mirrors and took the cell delay at slow to 0.78 ns, so it was reverted.
 
+# Top current and saturation margins
+
+Failures met while setting the top current by the bias replica and bringing every device of the signal path, the CMFB amplifier and the bias replicas to 100 mV of saturation margin at slow. Figures come from the gm_cell, cmfb and calibrate benches unless a scratch run is named.
+
 ## Top current short of its ratio
 The top sources carried 48.8, 52.4 and 54.9 uA a side at slow, tt and fast against the 62.5 uA of the cell's notes (scratch .op of the gm_cell bench circuit at code 32, commit d365692). The replica's top copy MQT took its gate from the one-finger diode MQL, which ran at its own gate-source voltage (1.06 V at tt) while the top sources sit only 90 mV above saturation (0.25 V). The copy carried 0.86 of its share at every corner. The diode's current, from MQN on the amplifier tail's replica node, fell a further 4% at slow, where that node was 0.12 V. The diodes MQL and MQX are now top-source halves under cascode halves (MQLC, MQXC), and MQA's gate is on vbnc. The top current is 62.9, 65.2 and 67.2 uA at slow, tt and fast (gm_cell bench, top_current_ua). The spread that is left comes from the vbp current, which MR2 gives 2.3% low at slow and 2.0% high at fast because its drain sits on vbp.
 
