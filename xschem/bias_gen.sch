@@ -38,9 +38,13 @@ the triode overdrive.} 1540 625 0 0 0.25 0.25 {}
 T {Common-mode reference} 1990 580 0 0 0.35 0.35 {}
 T {MRA and MRB are two triode stacks equal
 to those of a cell, gates at vcm, from vdd
-to cmr, with the sink MNR (6/8, as MC3) on vbs.
+to cmr, with the sink MNR on vbs.
 cmr is the cm voltage that a cell has
-when its outputs sit at vcm.} 1990 625 0 0 0.25 0.25 {}
+when its outputs sit at vcm. MNR is 6.02/8,
+0.3% wider than MC3: the amplifier leaves
+the nodes about 4 mV under the replica's
+input common mode at 6/8, and the filter's
+gm follows its input common mode.} 1990 625 0 0 0.25 0.25 {}
 T {Sink replica} 2690 580 0 0 0.35 0.35 {}
 T {Half of one cell side, built from single instances of the cell's own devices. MT6A (one
 injection source) and MT6C (one tail quarter) feed MT9 (one pair half, gate at vcm) and the
@@ -238,7 +242,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 1630 -340 0 0 {name=MRS[1:14] W=2.5 L=0.15 nf=1 m
 C {sky130_fd_pr/nfet_01v8.sym} 1670 420 0 1 {name=MNS W=4 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 2030 -340 0 0 {name=MRA[1:10] W=2.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 2370 -340 0 1 {name=MRB[1:10] W=2.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 2180 420 0 0 {name=MNR W=6 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2180 420 0 0 {name=MNR W=6.02 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 4000 -340 0 0 {name=MQX W=17.85 L=0.5 nf=5 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 4000 60 0 0 {name=MQY W=100 L=1 nf=5 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 4000 420 0 0 {name=MQZ W=540 L=4 nf=27 mult=1 model=nfet_01v8 spiceprefix=X}
