@@ -24,10 +24,14 @@ can't be both 100 mV above the sinks' saturation at slow and low enough
 for the cascodes at the output trough at fast. Being one small device,
 MN1 moves every folding node by its mismatch (about 7 mV sigma).} 700 -635 0 0 0.25 0.25 {}
 T {Tail line} 1600 -680 0 0 0.35 0.35 {}
-T {MP5 drives 10 uA into MNT (160/4, nf 8), eight
-20 um units, so vbt gives 1.25 uA to each 20/4
+T {MP5 (240/2) drives 30 uA into MNT (480/4, nf 24),
+24 units of 20 um, so vbt gives 1.25 uA to each 20/4
 unit in the cells and in the replicas. The wide
-unit keeps the amplifier tails saturated at slow.} 1600 -635 0 0 0.25 0.25 {}
+unit keeps the amplifier tails saturated at slow.
+vbt carries about 90 pF of gates, and at 10 uA it
+settled only about 5 us after power-up at slow, so
+the replica's common-mode loop was still moving in
+the first window and some samples lost their MSB.} 1600 -635 0 0 0.25 0.25 {}
 T {Sense current} 1540 580 0 0 0.35 0.35 {}
 T {MRS, 14 devices of 2.5/0.15 in
 series with their gates at vcm,
@@ -235,8 +239,8 @@ C {sky130_fd_pr/pfet_01v8.sym} 480 -340 0 0 {name=MP2 W=80 L=2 nf=2 mult=1 model
 C {sky130_fd_pr/pfet_01v8.sym} 780 -340 0 0 {name=MP3 W=0.6 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 780 420 0 0 {name=MR3 W=10 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1030 -340 0 0 {name=MP4 W=80 L=2 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1330 -340 0 0 {name=MP5 W=80 L=2 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1370 420 0 1 {name=MNT W=160 L=4 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1330 -340 0 0 {name=MP5 W=240 L=2 nf=6 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1370 420 0 1 {name=MNT W=480 L=4 nf=24 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1070 420 0 1 {name=MN1 W=0.64 L=0.35 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1630 -340 0 0 {name=MRS[1:14] W=2.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1670 420 0 1 {name=MNS W=4 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}

@@ -172,3 +172,6 @@ Sinks of 200/2 gave 289.5 uVrms at fast. At 200/2.5 they gave 280 uVrms and -42.
 
 ## Reference from the ibias diode
 MQN and MQZ as L = 2 mirrors of MR1 on ibias, to skip the vbp mirror, spread 5.86 to 6.09 uA from slow to fast, no flatter than the vbt route, with four times the mismatch of the 27-unit devices (scratch .op). Not kept.
+
+## MSB lost while vbt was still charging
+With the CMFB amplifiers' tails and followers at 80/4 and 20/4 and the top-current reference on MQN and MQZ (540/4 each), vbt carries about 90 pF of gates, and its 10 uA diode brought it within a few mV only about 5 us after power-up at slow. vbpt, which hangs on it, followed at about 6 us, and the replica's output common mode fell 226 mV during the first window at 6.4 us in slow sample 2. Five of the 20 slow samples (2, 3, 8, 10 and 16) cleared the MSB wrongly, calibrated to code 31 and landed at 3.43 to 3.71 MHz, which missed cutoff_mismatch (calibrate bench, 20 samples at slow, before the change). bias_settle_mv read only -4.5 mV at worst, since vbt and vbpt had nearly arrived and the replica's own loop, which they feed, had not. MP5 and MNT are now three times wider, so vbt runs at 30 uA (+54 uW at tt). Samples 2 and 3 then calibrate to codes 38 and 34 and 3.995 and 4.005 MHz, and the preload residue falls from 0.76% to 0.10% of V_th in sample 2 (calibrate bench, samples 1 to 3 at slow).
