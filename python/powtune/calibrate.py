@@ -214,8 +214,11 @@ iinjectn outn 0 dc 0 ac 0
 * Operating point seeded from the end of the calibration transient. Newton stops anywhere
 * within reltol of the seed, and at the default 1e-3 that visibly moves the cutoff and group
 * delay of a mismatch sample against the gmin-stepped solution, so the deck solves to 1e-4.
+* Every op, ac and noise below solves the operating point again, and the plain Newton start
+* fails on this deck each time before gmin stepping converges; noopiter goes to gmin stepping
+* at once, which gives the same solution (the records agree to 3e-10) in a fifth of the time.
 .include seed.spice
-.option klu reltol=1e-4
+.option klu reltol=1e-4 noopiter
 
 .control
 op
