@@ -21,11 +21,14 @@ PERIOD = 250e-9
 RAMP = 1e-6
 RELEASE = 2.125e-6
 SIGNAL_HZ = 200e3
-THD_PERIODS = 2
+# One period of the test tone is a whole record of the filter's periodic steady state: over
+# the four corners it gives the THD of two periods within 0.01 dB, starting 1 us after done as
+# well as 2 us, and it leaves 5 us of the transient out.
+THD_PERIODS = 1
 # THD and power are taken from SETTLING after done, and the THD record must end by STOP.
 # With done at about 40 cycles that leaves 2 us of slack for a later done.
 SETTLING = 2e-6
-STOP = 26e-6
+STOP = 21e-6
 DELAY_BAND_HZ = 3e6
 ADC_COMMON_MODE = 0.45
 # The two decks agree on vcm to a few uV when both park the replica, while a replica left on
