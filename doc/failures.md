@@ -175,3 +175,19 @@ MQN and MQZ as L = 2 mirrors of MR1 on ibias, to skip the vbp mirror, spread 5.8
 
 ## MSB lost while vbt was still charging
 With the CMFB amplifiers' tails and followers at 80/4 and 20/4 and the top-current reference on MQN and MQZ (540/4 each), vbt carries about 90 pF of gates, and its 10 uA diode brought it within a few mV only about 5 us after power-up at slow. vbpt, which hangs on it, followed at about 6 us, and the replica's output common mode fell 226 mV during the first window at 6.4 us in slow sample 2. Five of the 20 slow samples (2, 3, 8, 10 and 16) cleared the MSB wrongly, calibrated to code 31 and landed at 3.43 to 3.71 MHz, which missed cutoff_mismatch (calibrate bench, 20 samples at slow, before the change). bias_settle_mv read only -4.5 mV at worst, since vbt and vbpt had nearly arrived and the replica's own loop, which they feed, had not. MP5 and MNT are now three times wider, so vbt runs at 30 uA (+54 uW at tt). Samples 2 and 3 then calibrate to codes 38 and 34 and 3.995 and 4.005 MHz, and the preload residue falls from 0.76% to 0.10% of V_th in sample 2 (calibrate bench, samples 1 to 3 at slow).
+
+# Run time and the spread left at the second cut's margins
+
+Failures met while closing the margins on the schematic and bringing CI back within its 30 minutes. The 20-sample figures come from `signoff sim signoff/powtune.toml calibrate --corner slow,fast,fast_high_passives --samples 20` on the circuit of commit 8055b8d, the timings from runs named with them.
+
+## Sign-off over its 30 minutes
+CI on a clean clone of commit dda0ada took 3243 s, 3118 s of it in the specification's rows, most of that in 64 calibrate runs of about 5 minutes each (slow, five runs sharing the machine). The small-signal deck took longer than the transient: every op, .ac and .noise in it solves the operating point again, seven times in all, and each began with ngspice's plain Newton start from the seed, which fails on this deck, before gmin stepping converged. One op took 1740 iterations and 18.3 s of matrix load, and with `noopiter` 1639 iterations and 2.6 s (scratch runs of the tt deck). The deck took 174 s before and 38 s after at tt, with the same records (largest relative difference 3e-10 in the noise spectrum) and the same figures at the four corners. THD is now taken over one period of the tone, which over the four corners gives the two-period figure within 0.01 dB, so the transient ends at 21 us instead of 26 us.
+
+## Looser time steps in the calibration transient
+ngspice lowers trtol to 1 for a circuit with XSPICE devices, here the search through d_cosim. With `xtrtol=7` the transient at slow took 81 s instead of 114 s, but the search ended one code lower at tt (29 against 30) and at slow (35 against 36), and THD moved by 0.8 and 1.3 dB (calibrate bench at tt and slow, scratch branch). The integrator's end value decides each bit to a fraction of a millivolt, so the step control stays at trtol 1.
+
+## Replica-side residue (open)
+Over the 20 samples at slow the calibrated cutoff has 2.04% sigma. Each cell's in-place gm against the six cells' mean, weighted by the ladder's sensitivities (+1.29 for G_rs, -1.36 for G_12 and G_21, +1.25 for G_23, +1.42 for G_32, 0 for G_in), accounts for 1.33%, with a correlation of 0.72, and the rest is 1.42%, or 0.62 codes at the 2.3% code step there (0.72 codes in the second cut). Quantisation is 0.29 codes of it. The parts measured on their own are the replica's gm against the filter cells' mean at code 32 (0.45% sigma, replica_mismatch bench), the preload residue (0.24% sigma at slow, 0.05% at fast), the comparator's offset (0.555 mV sigma, about 0.19% of V_th) and the ladder's ratio (0.13% sigma); in root sum of squares with quantisation they give about 0.87%, so about 1.1% of the 1.42% has no measured cause yet. The common mode of the filter nodes against the replica's inputs in the windows spreads 20.7 mV sigma (cm_vs_replica_mv), which at the review's 0.015% per mV at code 34 is about 0.3%, and may be larger at the highest codes. The wrong first bits of five samples, the one cause found and removed, came from vbt (MSB lost while vbt was still charging, above). A variant that joins the replica's outputs whenever it does not integrate, to take the preload residue off the ladder, was begun on a scratch branch on the circuit before the vbt change and was not finished or measured; it was set aside once the vbt change took the preload residue of sample 2 from 0.76% to 0.10%.
+
+## THD at fast_high_passives under mismatch (open)
+THD at fast_high_passives is -43.3 dB at code 52 without mismatch, and three of the 20 samples there miss -40 dB: sample 11 at -39.48 dB, sample 20 at -39.78 dB and sample 10 at -39.86 dB. At slow the worst of the 20 is -42.08 dB and at fast -41.50 dB, and the top current keeps 11.4 uA above the peak at worst (slow, sample 17) and 18.9 uA at fast_high_passives, so no cascode runs out of current. The samples scatter with their node common mode and differential offset (sample 11: node common mode -16 mV, output offset -6.6 mV; sample 5: +34 mV and -1.7 mV, -44.7 dB), which is the spread of out_cm_mismatch. At the highest codes the cells carry the largest signal current for the same swing, since the high passives ask for the most gm, so the distortion is largest there for the same tail current. The top current set as a ratio (62.9 to 67.2 uA a side) took the nominal figure there from -40.9 to -43.3 dB and met slow and fast.
