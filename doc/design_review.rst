@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reviewers who worked concrete cases through it by reading and arithmetic, with no circuit simulation. A second reading of the plan added three cases (R-1 to R-3). The first cut was then reviewed with simulations where the sign-off does not look (FC-1 to FC-12), and the revised plan was read again against short simulations (PR-1 to PR-5). The second cut answers both. The second cut was then reviewed in place (SC-1 to SC-8) and the plan read against it (PB-1 to PB-5); the rows of those that are answered so far follow PR-5. The table keeps each finding with its failing case, its severity, what was done about it and what covers it now. "Pending" means the part that covers it is not built yet, and the item stands in signoff/pending.
+The plan was reviewed before any circuit was drawn, by reviewers who worked concrete cases through it by reading and arithmetic, with no circuit simulation. A second reading of the plan added three cases (R-1 to R-3). The first cut was then reviewed with simulations where the sign-off does not look (FC-1 to FC-12), and the revised plan was read again against short simulations (PR-1 to PR-5). The second cut answers both. The second cut was then reviewed in place (SC-1 to SC-8) and the plan read against it (PB-1 to PB-5); their rows follow PR-5. The table keeps each finding with its failing case, its severity, what was done about it and what covers it now. "Pending" means the part that covers it is not built yet, and the item stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -165,13 +165,33 @@ The plan was reviewed before any circuit was drawn, by reviewers who worked conc
    * - PR-5
      - The plan's run length would not fit CI in 30 minutes.
      - Major
-     - The transient ends at 26 us. Both decks solve with KLU, the small-signal deck's operating point is seeded from the transient's last half signal period, and the gm_cell bench solves each code once. One calibrate run took 3 min 41 s on one thread before and 2 min 27 s to 2 min 41 s after (tt and slow, `signoff sim ... calibrate --samples 0 -j 1`, with other runs sharing the machine), with the same code and figures within a few parts in 10^4.
+     - The transient ends at 26 us. Both decks solve with KLU, the small-signal deck's operating point is seeded from the transient's last half signal period, and the gm_cell bench solves each code once. One calibrate run took 3 min 41 s on one thread before and 2 min 27 s to 2 min 41 s after (tt and slow, `signoff sim ... calibrate --samples 0 -j 1`, with other runs sharing the machine), with the same code and figures within a few parts in 10^4. With the larger cells of the second cut's margins one run took about 5 minutes at slow, and CI 54 minutes; the small-signal deck now goes straight to gmin stepping at each of its seven operating points (174 s to 38 s at tt with the same records), THD is taken over one period, the transient ends at 20 us, and its largest step is 20 ns instead of 5 ns (design failure notes, run time).
      - CI time, in the closing figures.
+   * - SC-1
+     - The ladder turned cell-to-cell gm errors into 3.3% sigma of calibrated cutoff at slow, with sample 13 0.2% inside the window, and the replica's code departed by 0.72 codes sigma from what the filter's common part asked for.
+     - Blocker
+     - Gate area on the tune diode stack (ten 202/0.15), the fifth switch (five 101/0.15) and the tail (four 162/2.8), wider R8 and source segments, short tune copies (27/1) and a 2.5 I_tune vtn diode in tune_gen, with the bias_gen and tune_gen counterparts sized alike. One cell's gm spreads 0.496% about the six cells' mean (replica_mismatch bench, 20 samples at slow), from 0.60%, and the replica's gm against the filter cells' mean 0.453% sigma, from 0.75%. The vbt diode at 30 uA ended the wrong first bits of five samples. The calibrated cutoff has 2.04% sigma at slow, 1.76% at fast and 2.07% at fast_high_passives, and its worst sample at slow is 3.861 MHz, -3.5% (calibrate bench, 20 samples at slow, fast and fast_high_passives, circuit of commit 8055b8d). Of the 2.04%, the cell-to-cell ratio part is 1.33% and the replica-side rest 1.42% (0.62 codes, 0.29 of it quantisation); about 1.1% of the rest has no measured cause yet (design failure notes). tune_settle reads 0.05 to 0.14% at the four corners against 0.2%, and bias_settle at most 0.92 mV in the samples.
+     - Own rows cell_gm_sigma (0.35%) and cutoff_sigma (1.5%), both pending with their attempts; replica_ratio (gate, 0.5%), tune_settle and bias_settle met; locked row cutoff_mismatch.
+   * - SC-2
+     - The top sources carried 49.0 uA at slow and 52.6 uA at tt against 46 uA of peak signal current, and sample 17 at slow gave -22.4 dB of THD.
+     - Major
+     - The top current is set as a ratio by cascoded top-source diodes in bias_gen, and is 62.9, 65.2 and 67.2 uA a side at slow, tt and fast (gm_cell bench). The least current left above the signal on the starved side is 18.5 uA at the four corners (slow) and 11.4 uA over the samples (slow, sample 17). THD over the 20 samples is -42.1 dB at worst at slow and -41.5 dB at fast, but -39.5 dB at fast_high_passives (sample 11), where three samples miss -40 dB (calibrate bench, 20 samples at slow, fast and fast_high_passives, circuit of commit 8055b8d).
+     - Own rows top_current_headroom and top_current_headroom_mismatch met; thd_margin (-42 dB at the four corners) met at -43.3 dB; thd_mismatch met at slow and fast and pending at fast_high_passives.
    * - SC-3
      - After done the replica's outputs stayed on the V_th taps, and its CMFB pushed its offset current into the ladder, so vcm, the reference of every node, ranged 0.423 to 0.473 V over the 20 samples at slow. The output common mode into the ADC reached 0.383 V in one sample while node_cm, taken against vcm, read -41 mV.
      - Major
      - After done the replica is parked by the leaf cell replica_park. Its bias gates go to their off rails through transmission gates, with no device in its current paths, its outputs are joined once hold has taken C_int off them, and its pt stays on vbpt. The search keeps hold high after the last bit and raises park half a cycle later. At tt vcm rose from 0.4408 to 0.4464 V and the output common mode went from -8.6 to -3.5 mV against 0.45 V (calibrate bench on the schematic, before and after). A scratch calibrate transient on the schematic with a second reset after done calibrated again through the same trial codes to the same code at tt (29) and slow (34), with the integrator's end values within 0.15 mV of the first search's.
      - Own rows out_cm_abs at every corner and out_cm_abs_mismatch over 20 samples at slow and at fast.
+   * - SC-4
+     - The CMFB amplifier's tails sat 43 mV above saturation at slow.
+     - Minor
+     - Tails of 20/4 units, followers 40/0.5, pair 20/0.5. The gm_cell bench prints the worst device of the free cell's signal path, CMFB amplifier and bias replicas and its margin: 101.3 mV at slow (sink M10A), 82.9 mV at tt, 62.8 mV at fast and fast_high_passives. The sinks sit at the folding node (0.186 V), and at 85 C their V_DSAT grows; raising the folding node cost THD at the signal trough (design failure notes).
+     - Own row saturation_margin, pending at tt, fast and fast_high_passives.
+   * - SC-5
+     - filter_ac, tune_dac, cal_ladder, comparator and integrator were never run in CI.
+     - Minor
+     - Own rows filter_gm_c (-3 dB frequency against gm/C at code 32, band about the tt value), dac_step and dac_step_mismatch (worst DNL, 20 samples at slow), ladder_ratio and ladder_ratio_mismatch, comparator_offset (20 samples at slow) and comparator_delay, and integrator_ceff.
+     - Those rows, at every corner.
    * - SC-6
      - The cmfb bench printed the worst margin of the loops that crossed 0 dB, so a loop that kept its gain to the end of the sweep dropped out.
      - Minor
@@ -187,11 +207,26 @@ The plan was reviewed before any circuit was drawn, by reviewers who worked conc
      - Minor
      - The row judges cm_vs_replica_mv. With the replica parked the ladder is no longer loaded after done, and the figure reads -3.7, +1.8, +2.6 and +3.4 mV at tt, slow, fast and fast_high_passives (calibrate bench on the schematic).
      - Own row cm_systematic at every corner.
+   * - PB-1
+     - 62 uA of top current left 6.5 uA in the worst sample, not 15.
+     - Major
+     - The rows ask 15 uA above the nominal peak at every corner and 5 uA on the starved side of every sample. The least is 18.5 uA at the corners and 11.4 uA over the samples at slow and fast_high_passives (calibrate bench, 20 samples at slow, fast and fast_high_passives, circuit of commit 8055b8d).
+     - Own rows top_current_headroom and top_current_headroom_mismatch.
    * - PB-2
      - bias_gen and the CMFB amplifiers cannot pay for 62 uA of top current within 4 mW.
      - Blocker
-     - The parked replica draws nothing once done: power at tt went from 3.969 to 3.462 mW with the top current unchanged (calibrate bench on the schematic). A reset powers it up again, and the 13-cycle bias wait covers its settling (see SC-3).
-     - Row power.
+     - The parked replica draws nothing once done: power at tt went from 3.969 to 3.462 mW with the top current unchanged (calibrate bench on the schematic). A reset powers it up again, and the 13-cycle bias wait covers its settling (see SC-3). With the top current then raised to 65.2 uA a side at tt, the power at tt is 3.861 mW (calibrate bench on the schematic, circuit of commit 8055b8d).
+     - Row power and own row power_budget (3.9 mW).
+   * - PB-3
+     - Four times the gate area would load the bias and tune lines four times.
+     - Major
+     - The tail grew 2.1 times and MD's area went to G only; vbt's diode runs at 30 uA, and tune_gen's vtn diode at 2.5 I_tune. bias_settle is at most 0.62 mV at the corners and 0.92 mV over the 20 samples at slow; tune_settle, the tune lines within SETTLE cycles after a step, is 0.05 to 0.14% at the four corners, and 0.04 to 0.09% at code 0.
+     - Own rows bias_settle and tune_settle.
+   * - PB-4
+     - The error budget did not close at 20 samples.
+     - Major
+     - The replica's gm against the filter cells' mean is 0.453% sigma at slow (replica_mismatch bench, 20 samples), inside 0.5%. The calibrated cutoff's sigma is 2.04% at slow against 1.5%, from the cell-to-cell spread (0.496% against 0.35%) and a replica-side rest not yet traced in full; the worst sample is -3.5%, inside the budget's ±4.5%.
+     - Own rows replica_ratio (met), cell_gm_sigma and cutoff_sigma (pending); locked row cutoff_mismatch.
    * - PB-5
      - The small-signal deck held every phase of the search at 0, which preloads C_int from the V_th taps with the replica on, so .op, .ac and .noise saw the replica unparked, and the agreement of the decks was checked on vtune only, which does not depend on vcm.
      - Major

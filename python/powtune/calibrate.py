@@ -26,9 +26,14 @@ SIGNAL_HZ = 200e3
 # well as 2 us, and it leaves 5 us of the transient out.
 THD_PERIODS = 1
 # THD and power are taken from SETTLING after done, and the THD record must end by STOP.
-# With done at about 40 cycles that leaves 2 us of slack for a later done.
+# Done comes 39.5 cycles after the release in every corner and sample, at 12.0 us, which
+# leaves 1 us of slack; a later done fails the bench.
 SETTLING = 2e-6
-STOP = 21e-6
+STOP = 20e-6
+# Largest time step of the calibration transient. The clock's edges are breakpoints and the
+# truncation error sets the step elsewhere; 20 ns gives the same code, cutoff and noise and
+# THD within 0.002 dB against 5 ns at tt, slow and fast_high_passives with 30% fewer points.
+MAX_STEP = 20e-9
 DELAY_BAND_HZ = 3e6
 ADC_COMMON_MODE = 0.45
 # The two decks agree on vcm to a few uV when both park the replica, while a replica left on
@@ -160,7 +165,7 @@ save v(outp) v(outn) {" ".join(f"v({name})" for name in LOGIC)} v(xip.vthp) v(xi
 * deck's seed. The stop falls on a clock edge, a breakpoint already, so it adds no time point.
 * ngspice reports the pause as too many iterations without convergence, which it is not.
 stop when time > {STOP - 0.5 / SIGNAL_HZ:g}
-tran 0.5n {STOP} 0 5n
+tran 0.5n {STOP} 0 {MAX_STEP:g}
 * wrnodev lowercases the path it is given, so every record goes by its bare name into the
 * run folder, where ngspice is started.
 wrnodev half.ic

@@ -37,7 +37,7 @@ Positive transconductance: with inp above inn, differential current flows out of
 
 ## bias_gen
 
-The CMFB amplifier of a gm_cell compares the voltage cm of its triode sense stacks with cmr and drives pt, the gate of the cell's top sources, which a long resistor ties to vbpt. bias_gen makes cmr from two stacks equal to a cell's, with their gates at vcm, so cm equals cmr when the cell's outputs sit at vcm. The sense current comes from vbs, which a saturated stack with its gate at vcm sets, so the sense drop stays near a quarter of the triode's overdrive at every corner. vbt biases the amplifiers' tails and followers. vbn comes from a replica of half a cell side, so the sinks carry the pair current plus the top current and the CMFB only has to correct mismatch. The replica's top copy takes its gate from a diode of top-source fingers under a cascode, which holds the diode's drain where the cells' top sources have theirs, so the top current is a fixed ratio of vbt at every corner (27 units of 1.25 uA into five fingers, about 65 uA a side). vbpt is a second diode of the same kind and current, so it sits at the top sources' gate voltage at balance, and the resistor currents of the cells return there and not into the replica.
+The CMFB amplifier of a gm_cell compares the voltage cm of its triode sense stacks with cmr and drives pt, the gate of the cell's top sources, which a long resistor ties to vbpt. bias_gen makes cmr from two stacks equal to a cell's, with their gates at vcm, so cm equals cmr when the cell's outputs sit at vcm. The sense current comes from vbs, which a saturated stack with its gate at vcm sets, so the sense drop stays near a quarter of the triode's overdrive at every corner. vbt biases the amplifiers' tails and followers, from a diode (MNT) at 30 uA, so that its 90 pF of gates have settled before the first window at slow. vbn comes from a replica of half a cell side, so the sinks carry the pair current plus the top current and the CMFB only has to correct mismatch. The replica's top copy takes its gate from a diode of top-source fingers under a cascode, which holds the diode's drain where the cells' top sources have theirs, so the top current is a fixed ratio of vbt at every corner (27 units of 1.25 uA into five fingers, about 65 uA a side). vbpt is a second diode of the same kind and current, so it sits at the top sources' gate voltage at balance, and the resistor currents of the cells return there and not into the replica.
 
 | Port | Function |
 |---|---|

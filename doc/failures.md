@@ -181,7 +181,7 @@ With the CMFB amplifiers' tails and followers at 80/4 and 20/4 and the top-curre
 Failures met while closing the margins on the schematic and bringing CI back within its 30 minutes. The 20-sample figures come from `signoff sim signoff/powtune.toml calibrate --corner slow,fast,fast_high_passives --samples 20` on the circuit of commit 8055b8d, the timings from runs named with them.
 
 ## Sign-off over its 30 minutes
-CI on a clean clone of commit dda0ada took 3243 s, 3118 s of it in the specification's rows, most of that in 64 calibrate runs of about 5 minutes each (slow, five runs sharing the machine). The small-signal deck took longer than the transient: every op, .ac and .noise in it solves the operating point again, seven times in all, and each began with ngspice's plain Newton start from the seed, which fails on this deck, before gmin stepping converged. One op took 1740 iterations and 18.3 s of matrix load, and with `noopiter` 1639 iterations and 2.6 s (scratch runs of the tt deck). The deck took 174 s before and 38 s after at tt, with the same records (largest relative difference 3e-10 in the noise spectrum) and the same figures at the four corners. THD is now taken over one period of the tone, which over the four corners gives the two-period figure within 0.01 dB, so the transient ends at 21 us instead of 26 us.
+CI on a clean clone of commit dda0ada took 3243 s, 3118 s of it in the specification's rows, most of that in 64 calibrate runs of about 5 minutes each (slow, five runs sharing the machine). The small-signal deck took longer than the transient: every op, .ac and .noise in it solves the operating point again, seven times in all, and each began with ngspice's plain Newton start from the seed, which fails on this deck, before gmin stepping converged. One op took 1740 iterations and 18.3 s of matrix load, and with `noopiter` 1639 iterations and 2.6 s (scratch runs of the tt deck). The deck took 174 s before and 38 s after at tt, with the same records (largest relative difference 3e-10 in the noise spectrum) and the same figures at the four corners. THD is now taken over one period of the tone, which over the four corners gives the two-period figure within 0.01 dB, and the transient ends at 20 us instead of 26 us, 1 us after the THD record (done comes 39.5 cycles after the release in every corner and sample). CI on a clean clone then took 2131 s, still over 30 minutes, with 1998 s in the rows. The transient's largest step was 5 ns, and with the clock's edges as breakpoints the idle stretches ran at about 316 points per us. At 20 ns the transient has 30% fewer points, with the same code, cutoff and noise and THD within 0.002 dB at tt, slow and fast_high_passives (scratch branches with 10 and 20 ns).
 
 ## Looser time steps in the calibration transient
 ngspice lowers trtol to 1 for a circuit with XSPICE devices, here the search through d_cosim. With `xtrtol=7` the transient at slow took 81 s instead of 114 s, but the search ended one code lower at tt (29 against 30) and at slow (35 against 36), and THD moved by 0.8 and 1.3 dB (calibrate bench at tt and slow, scratch branch). The integrator's end value decides each bit to a fraction of a millivolt, so the step control stays at trtol 1.
