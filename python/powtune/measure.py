@@ -156,17 +156,22 @@ def integrated_noise(freq, density, f_low, f_high):
     return math.sqrt(float(trapezoid(band_power, band_freq)))
 
 
+def _window(time, start, stop):
+    """The record's points strictly inside start to stop, once the record is known to cover them."""
+    if not start < stop:
+        raise MeasureError(f"the interval {start:.4g} to {stop:.4g} s is empty")
+    if start < time[0] or stop > time[-1] * (1 + 1e-12):
+        raise MeasureError(f"the record covers {time[0]:.4g} to {time[-1]:.4g} s, not {start:.4g} to {stop:.4g} s")
+    return (time > start) & (time < stop)
+
+
 def average(time, signal, start, stop):
     """Time-weighted mean of a signal from start to stop, for records with a variable step."""
     time = _increasing(time, "time")
     signal = np.asarray(signal, dtype=float)
     if signal.shape != time.shape or not np.all(np.isfinite(signal)):
         raise MeasureError("the signal must be finite and match the times")
-    if not start < stop:
-        raise MeasureError(f"the interval {start:.4g} to {stop:.4g} s is empty")
-    if start < time[0] or stop > time[-1] * (1 + 1e-12):
-        raise MeasureError(f"the record covers {time[0]:.4g} to {time[-1]:.4g} s, not {start:.4g} to {stop:.4g} s")
-    inside = (time > start) & (time < stop)
+    inside = _window(time, start, stop)
     span = np.concatenate([[start], time[inside], [stop]])
     values = np.concatenate([[np.interp(start, time, signal)], signal[inside], [np.interp(stop, time, signal)]])
     return float(trapezoid(values, span) / (stop - start))
@@ -186,11 +191,7 @@ def minimum(time, values, start, stop):
         raise MeasureError("the values must have one row per time point")
     if not np.all(np.isfinite(values)):
         raise MeasureError("the values must be finite")
-    if not start < stop:
-        raise MeasureError(f"the interval {start:.4g} to {stop:.4g} s is empty")
-    if start < time[0] or stop > time[-1] * (1 + 1e-12):
-        raise MeasureError(f"the record covers {time[0]:.4g} to {time[-1]:.4g} s, not {start:.4g} to {stop:.4g} s")
-    inside = (time > start) & (time < stop)
+    inside = _window(time, start, stop)
     ends = [np.interp(edge, time, column) for edge in (start, stop) for column in values.T]
     return float(min(np.min(values[inside]) if np.any(inside) else math.inf, *ends))
 
