@@ -16,34 +16,60 @@ Powtune is a third-order Bessel gm-C low-pass filter on SKY130 that tunes its ow
 
 ## Results
 
-All figures are from the schematic (no block is drawn yet), as printed by single-bench runs `signoff sim signoff/powtune.toml BENCH --corner C` (with `--samples 20` for the mismatch columns). calibrate at the four corners and with 20 samples at slow and at fast, and cmfb at the four corners, are runs of the circuit of commit 73785af, in which the replica is parked after done. The gm_cell rows (output resistance, cell delay) and replica_mismatch with 20 samples at slow are runs of the circuit of commit 07f8716, whose cells those benches share with it. `.ci/run` last ran from a clean clone of commit 0b46201, before the replica was parked, and has not been repeated since. The slow corner is ss, 1.62 V, -20 C with high passives, fast is ff, 1.98 V, 85 C with low passives, and fast_high_passives is ff, 1.98 V, 85 C with high passives. Mismatch columns give the range over the 20 fixed-seed samples, with the worst sample named.
+All figures are from the schematic (no block is drawn yet). They come from the sign-off run of `.ci/run` on a clean clone of commit 911bb50 (`signoff run signoff/powtune.toml`, whose table and values it writes under build/signoff/powtune/spec), unless a figure names another run. The slow corner is ss, 1.62 V, -20 C with high passives, fast is ff, 1.98 V, 85 C with low passives, and fast_high_passives is ff, 1.98 V, 85 C with high passives. Mismatch columns give the range over the 20 fixed-seed samples, with the worst sample named.
 
-| Figure | Limit | tt | slow | fast | fast_high_passives | 20 samples at slow | 20 samples at fast |
-|---|---|---|---|---|---|---|---|
-| Cutoff after calibration (MHz) | 3.8 to 4.2 (samples at slow 3.72 to 4.28) | 3.940 | 3.986 | 3.947 | 4.060 | 3.733 (sample 13) to 4.232; sigma 3.2% | 3.869 (sample 13) to 4.085; sigma 1.6% |
-| Calibrated code | | 29 | 34 | 24 | 49 | 32 to 35 | 24 to 25 |
-| Calibration time (cycles after reset release) | at most 120 | 39.5 | 39.5 | 39.5 | 39.5 | | |
-| THD, 0.6 Vpp differential at 200 kHz (dB) | at most -40 (stretch -48); own row -40 in samples | -50.0 | -46.8 | -44.5 | -40.9 | -47.8 to -22.7 (sample 17) | -49.0 to -35.6 (sample 18) |
-| Output noise, 1 kHz to 4 MHz (uVrms, .noise estimate) | at most 300; own row 300 in samples at fast | 244 | 209 | 280 | 218 | 197 to 219 | 269 to 288 (sample 15) |
-| Supply power while filtering (mW) | at most 4 at tt | 3.46 | 2.87 | 4.15 | 4.27 | | |
-| CMFB phase margin, worst loop (deg) | at least 45 | 56.8 | 57.6 | 58.4 | 62.0 | | |
-| CMFB loop gain at 10 kHz, worst loop (dB), own row | at least 20 | 49.6 | 50.5 | 44.9 | 46.9 | | |
-| Worst node common mode against vcm (mV), own rows | within 25 | 0.1 | -2.6 | 2.8 | 3.6 | -45 (sample 10) to 24 | -49 (sample 18) to 45 |
-| Output common mode against 0.45 V (mV), own rows | within 25 | -3.5 | -5.8 | -1.3 | 0.5 | -48 (sample 10) to 20 | -50 (sample 10) to 41 |
-| Worst node against the replica's input common mode in the windows (mV), own row | within 6 | -3.7 | 1.8 | 2.6 | 3.4 | -42 (sample 10) to 32 | -53 (sample 18) to 40 |
-| Replica output common mode in the windows (mV), own row | within 25 | 1.2 | 3.0 | 3.5 | 5.9 | -43 (sample 10) to 25 | -47 (sample 18) to 34 |
-| Top current left above the signal current, starved side (uA), own rows | at least 15 (5 in samples at slow and fast_high_passives) | 13.3 | 5.3 | 20.1 | 12.5 | 0.0 (sample 17) to 10.7 | 12.2 (sample 17) to 26.4 |
-| In-place gm of a filter cell against the mean of the six (%) | reported | within 0.03 | within 0.07 | within 0.01 | within 0.01 | -2.0 to 1.7; sigma 0.71 | -1.1 to 1.0; sigma 0.38 |
-| Bias error at the first window (mV), own row | within 5 | 0.13 | -0.41 | -0.16 | -0.15 | -1.19 (sample 14) to 0.40 | -0.57 to 0.69 |
-| vcm of the small-signal deck against the transient (mV) | within 0.5 (the bench's own check) | 0.001 | 0.002 | 0.004 | 0.005 | at most 0.003 | at most 0.004 |
-| Group-delay variation, DC to 3 MHz (ns) | reported (ideal response 1.1) | 0.69 | 0.70 | 0.73 | 1.17 | 0.63 to 4.36 | 0.49 to 2.10 |
-| Output resistance a side (MOhm), own row | at least 4 | 1.27 | 1.58 | 0.91 | 0.98 | | |
-| Cell delay at 4 MHz, worst code (ns) | budget 0.7 | 0.81 | 0.76 | 0.88 | 0.89 | | |
-| Cutoff at the reset code 32, before calibration (MHz) | reported | 4.187 | 3.800 | 4.503 | 3.048 | | |
-| Replica against filter gm, sigma at code 32 (%) | reported, at most 1.5 | | | | | 0.75 (switch stacks 0.52, injection 0.40, tune copies 0.34) | |
-| Model against transistors, group delay on the model, area | | | | | | | not built yet (signoff/pending) |
+| Figure | Limit | tt | slow | fast | fast_high_passives | 20 samples at slow | 20 samples at fast | 20 samples at fast_high_passives |
+|---|---|---|---|---|---|---|---|---|
+| Cutoff after calibration (MHz) | 3.8 to 4.2 (samples at slow 3.72 to 4.28) | 3.927 | 3.990 | 3.967 | 4.094 | 3.871 (sample 10) to 4.174 (sample 15) | 3.796 (sample 10) to 4.107 | 3.935 to 4.259 (sample 9) |
+| Sigma of the calibrated cutoff over its mean (%) | own row at most 1.5 at slow | | | | | 1.84 | 1.76 | 2.01 |
+| Calibrated code | | 30 | 36 | 25 | 52 | 34 to 38 | 23 to 28 | 49 to 57 |
+| Calibration time (cycles after reset release) | at most 120 | 39.5 | 39.5 | 39.5 | 39.5 | 39.5 | 39.5 | 39.5 |
+| THD, 0.6 Vpp differential at 200 kHz (dB) | at most -40 (stretch -48); own rows -42 at the corners, -40 in the samples | -52.2 | -49.4 | -48.2 | -43.3 | -50.5 to -42.1 (sample 2) | -51.2 to -41.5 (sample 11) | -44.7 to -39.5 (sample 11) |
+| Output noise, 1 kHz to 4 MHz (uVrms, .noise estimate) | at most 300; own row 300 in samples at fast | 248 | 213 | 281 | 219 | 200 to 220 | 263 to 290 (sample 10) | 204 to 228 |
+| Supply power while filtering, replica parked (mW) | at most 4 at tt; own row 3.9 | 3.861 | 3.254 | 4.578 | 4.720 | 3.14 to 3.46 | 4.46 to 4.79 | 4.60 to 4.93 |
+| Top current left above the signal current, starved side (uA), own rows | at least 15 (5 in samples at slow and fast_high_passives) | 25.8 | 18.5 | 32.3 | 24.3 | 10.8 (sample 17) to 21.6 | 26.0 to 35.0 | 18.5 (sample 17) to 27.3 |
+| Top current a side, gm_cell bench (uA) | at least 62 | 65.2 | 63.0 | 67.2 | 67.2 | | | |
+| CMFB phase margin, worst loop (deg) | at least 45 | 54.6 | 57.9 | 57.6 | 60.9 | | | |
+| CMFB loop gain at 10 kHz, worst loop (dB), own row | at least 20 | 49.0 | 49.4 | 44.9 | 46.3 | | | |
+| Worst node common mode against vcm (mV), own rows | within 25 | -1.7 | -3.7 | 2.2 | 2.8 | -46.7 (sample 18) to 17.0 | -45.3 (sample 18) to 30.0 (sample 5) | -50.1 to 34.0 |
+| Output common mode against 0.45 V (mV), own rows | within 25 | -5.3 | -6.9 | -1.9 | -0.3 | -39.2 (sample 20) to 13.7 | -37.6 (sample 20) to 24.3 | -43.2 to 30.0 |
+| Worst node against the replica's input common mode in the windows (mV), own row | within 6 | -4.0 | -1.6 | -2.9 | 3.2 | -43.3 to 23.2 | -45.2 to 29.8 | -50.0 to 33.4 |
+| Replica output common mode in the windows (mV), own row | within 25 | -1.5 | 2.7 | 4.4 | 7.6 | -58.9 to 28.3 | -78.2 to 38.2 | -137.2 to 50.3 |
+| Bias error at the first window (mV), own row | within 5 | -0.09 | -0.57 | -0.19 | -0.18 | -0.87 to -0.25 | -0.46 to 0.25 | -0.54 to 0.21 |
+| Tune lines within SETTLE cycles after a step (% of gm), own row | within 0.2 | 0.08 | 0.05 | 0.12 | 0.14 | | | |
+| Preload residue (% of V_th) | budget 0.1 | 0.06 | -0.07 | 0.04 | 0.05 | -0.53 to 0.34; sigma 0.24 | -0.03 to 0.12 | -0.04 to 0.13 |
+| vcm of the small-signal deck against the transient (mV) | within 0.5 (the bench's own check) | 0.002 | 0.005 | 0.004 | 0.005 | at most 0.005 | at most 0.004 | at most 0.005 |
+| Group-delay variation, DC to 3 MHz (ns) | reported (ideal response 1.1) | 0.66 | 0.68 | 0.77 | 1.25 | 0.54 to 2.48 | 0.44 to 2.25 | 0.53 to 2.89 |
+| Cutoff at the reset code 32, before calibration (MHz) | reported | 4.084 | 3.644 | 4.445 | 2.941 | | | |
+| In-place gm of one filter cell against the six cells' mean, sigma at code 32 (%) | own row at most 0.35 (mean of 20 samples at slow) | | | | | 0.496 (switch stacks 0.31, tune copies 0.26, injection and tail 0.25, strings 0.16) | | |
+| Replica against filter gm, sigma at code 32 (%) | own row at most 0.5 | | | | | 0.453 (injection and tail 0.33, tune copies 0.32, switch stacks 0.26, strings 0.16) | | |
+| Saturation margin, worst device of cell, CMFB and bias replicas (mV), own row | at least 100 | 82.9 (M9A) | 101.3 (M10A) | 62.8 (M10A) | 62.8 (M10A) | | | |
+| Output resistance a side (MOhm), own row | at least 4 | 1.24 | 1.65 | 0.85 | 0.91 | | | |
+| Cell delay at 4 MHz, worst code (ns) | budget 0.7 | 0.85 | -0.77 (code 0, a lead) | 1.01 | 1.02 | | | |
+| Filter cutoff at code 32 against gm/C (%), own row | -7.66 to -3.46 | -5.56 | -6.49 | -4.22 | -5.28 | | | |
+| Tune DAC, worst step against one LSB (LSB), own rows | at most 0.5 | 0.009 | 0.012 | 0.008 | 0.007 | 0.06 to 0.38 (sample 9) | | |
+| Ladder, V_th/V_r against 2 (%), own rows | within 0.25; sigma at most 0.25 | 0.000 | 0.000 | 0.000 | 0.000 | -0.34 to 0.16; sigma 0.13 | | |
+| Comparator offset (mV) and decision time for 0.1 mV (ns), own rows | sigma at most 0.75; at most 100 ns | 29 ns | 64 ns | 17 ns | 17 ns | -0.98 to 1.17 mV; sigma 0.56 | | |
+| Integrator C_eff above the MIM of C_int (%), own row | within 0.5 | 0.12 | 0.30 | 0.13 | -0.26 | | | |
+| Model against transistors, group delay on the model, area | | | | | | | | not built yet (signoff/pending) |
 
-Rows that are not met, and parts that are not built yet, are listed in signoff/pending with their reasons. Parking the replica took 0.51 mW off the power at tt (3.97 mW before) and keeps vcm within 0.4462 to 0.4471 V over the 20 samples at slow, where it ranged 0.423 to 0.473 V while the replica's offset current flowed into the ladder. The output common mode into the ADC now follows the filter cells' own offsets, which still put the filter nodes 45 mV (slow, sample 10) and 49 mV (fast, sample 18) from vcm, against the own row's 25 mV (Design failures, node common mode under mismatch). In sample 17 at slow THD is -22.7 dB because one cascode each of G_rs, G_21 and G_23 runs out of current at the signal peaks, as the top-current figure shows (0.0 uA). The top current is 52.7 uA a side at tt and 49.2 uA at slow, so the top-current rows miss at tt, slow and fast_high_passives. The in-place gm of each cell is solved from two .ac runs at 10 kHz, one driven from the input and one from a current into N3, and its sigma over the six cells and 20 samples at slow (0.71%) is the spread that turns into cutoff error in the ladder. The locked row cutoff_mismatch is met with 0.3% to spare in sample 13 at slow. THD and noise are taken at the calibrated code. The noise is an estimate from .noise with the search's phases held at their levels after done, the replica parked, since ngspice has no periodic noise analysis. Both planted faults were caught in the CI run of commit 0b46201: top_source_length as a miss of cmfb_stability, replica_sense_swap as a miss of the own row cmfb_loop_gain. replica_sense_swap was run again at tt on this circuit (the cmfb bench on a patched copy) and still reads -200 dB. The crossing corners that the locked corners leave out are recorded in Crossing runs, under doc/.
+### Margins of the locked rows
+
+| Row | Limit | Worst | Where | Margin |
+|---|---|---|---|---|
+| cutoff_tt | 3.8 to 4.2 MHz | 3.927 MHz | tt | 0.127 MHz (3.2% of 4 MHz) to the low end |
+| cutoff | 3.8 to 4.2 MHz | 4.094 MHz | fast_high_passives | 0.106 MHz (2.7%) to the high end |
+| cutoff_mismatch | 3.72 to 4.28 MHz | 4.174 MHz (+4.35%) and 3.871 MHz (-3.2%) | slow, samples 15 and 10 | 0.106 MHz (2.65%) to the high end |
+| cal_cycles | at most 120 | 39.5 | every corner and sample | 80.5 cycles |
+| thd | at most -40 dB | -43.3 dB | fast_high_passives | 3.3 dB |
+| noise | at most 300 uVrms | 281.3 uVrms | fast | 18.7 uVrms (6.2%) |
+| power | at most 4 mW at tt | 3.861 mW | tt | 0.139 mW (3.5%) |
+| cmfb_stability | at least 45 deg | 54.6 deg | tt | 9.6 deg |
+| model_cutoff, logic_bench, logic_reset, logic_setup_slack, logic_hold_slack, logic_route | | | | not built yet (signoff/pending) |
+
+The calibrated cutoff's sigma is 1.84% at slow and 1.76% at fast (2.01% at fast_high_passives), against the own row's 1.5% at slow, so the locked row cutoff_mismatch holds with the worst sample at +4.35%, just inside the plan's ±4.5%, and not with the margin that 1.5% would give. Of the 1.84% at slow, the cells' gm spread in the ladder gives about 1.33% and the replica-side rest 1.10%, of which quantisation is 0.67% (Design failures, replica-side residue). One sample near a code boundary (17) ends one code apart between runs whose largest time step differs, which moves the sigma between 1.84% and 2.04%. THD meets -40 dB in every sample at slow and fast, but misses it in three samples at fast_high_passives (-39.5 dB at worst), where the highest codes carry the largest signal currents. The node common mode still spreads ±50 mV under mismatch from the cells' own common-mode offsets, so the output common mode into the ADC misses 25 mV in samples at slow and fast. The saturation margin of the folding sinks is 101 mV at slow, as the plan's budget asks, but 63 mV at 85 C, against the own row's 100 mV at every corner. The cell delay (1.02 ns at fast_high_passives) and the output resistance (0.85 MOhm at fast) stay over their budgets. Rows that are not met, and parts that are not built yet, are listed in signoff/pending with their reasons and attempts, and the attempts are in doc/failures.md. The noise is an estimate from .noise with the search's phases held at their levels after done and the replica parked, since ngspice has no periodic noise analysis. Both planted faults were caught in the same CI run: top_source_length as a miss of cmfb_stability, replica_sense_swap as a miss of the own row cmfb_loop_gain. The crossing corners that the locked corners leave out are recorded in Crossing runs, under doc/.
+
+`.ci/run` took 2188 s (36.5 minutes, 2067 s of them in the specification's rows and 107 s in the planted faults), over the plan's 30 minutes (Design failures, run time) on this machine's 8 cores, from a clean clone with an empty HOME. One calibrate run (the whole IP, transient and small-signal deck) took 176 s on one thread at tt (`signoff sim signoff/powtune.toml calibrate --corner tt --samples 0 -j 1`, alone on the machine).
 
 ## Using it
 

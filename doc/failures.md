@@ -187,7 +187,10 @@ CI on a clean clone of commit dda0ada took 3243 s, 3118 s of it in the specifica
 ngspice lowers trtol to 1 for a circuit with XSPICE devices, here the search through d_cosim. With `xtrtol=7` the transient at slow took 81 s instead of 114 s, but the search ended one code lower at tt (29 against 30) and at slow (35 against 36), and THD moved by 0.8 and 1.3 dB (calibrate bench at tt and slow, scratch branch). The integrator's end value decides each bit to a fraction of a millivolt, so the step control stays at trtol 1.
 
 ## Replica-side residue (open)
-Over the 20 samples at slow the calibrated cutoff has 2.04% sigma. Each cell's in-place gm against the six cells' mean, weighted by the ladder's sensitivities (+1.29 for G_rs, -1.36 for G_12 and G_21, +1.25 for G_23, +1.42 for G_32, 0 for G_in), accounts for 1.33%, with a correlation of 0.72, and the rest is 1.42%, or 0.62 codes at the 2.3% code step there (0.72 codes in the second cut). Quantisation is 0.29 codes of it. The parts measured on their own are the replica's gm against the filter cells' mean at code 32 (0.45% sigma, replica_mismatch bench), the preload residue (0.24% sigma at slow, 0.05% at fast), the comparator's offset (0.555 mV sigma, about 0.19% of V_th) and the ladder's ratio (0.13% sigma); in root sum of squares with quantisation they give about 0.87%, so about 1.1% of the 1.42% has no measured cause yet. The common mode of the filter nodes against the replica's inputs in the windows spreads 20.7 mV sigma (cm_vs_replica_mv), which at the review's 0.015% per mV at code 34 is about 0.3%, and may be larger at the highest codes. The wrong first bits of five samples, the one cause found and removed, came from vbt (MSB lost while vbt was still charging, above). A variant that joins the replica's outputs whenever it does not integrate, to take the preload residue off the ladder, was begun on a scratch branch on the circuit before the vbt change and was not finished or measured; it was set aside once the vbt change took the preload residue of sample 2 from 0.76% to 0.10%.
+Over the 20 samples at slow the calibrated cutoff has 2.04% sigma. Each cell's in-place gm against the six cells' mean, weighted by the ladder's sensitivities (+1.29 for G_rs, -1.36 for G_12 and G_21, +1.25 for G_23, +1.42 for G_32, 0 for G_in), accounts for 1.33%, with a correlation of 0.72, and the rest is 1.42%, or 0.62 codes at the 2.3% code step there (0.72 codes in the second cut). Quantisation is 0.29 codes of it. The parts measured on their own are the replica's gm against the filter cells' mean at code 32 (0.45% sigma, replica_mismatch bench), the preload residue (0.24% sigma at slow, 0.05% at fast), the comparator's offset (0.555 mV sigma, about 0.19% of V_th) and the ladder's ratio (0.13% sigma); in root sum of squares with quantisation they give about 0.87%, so about 1.1% of the 1.42% has no measured cause yet. In the CI run of commit 911bb50, whose transient takes steps of up to 20 ns, sample 17 ended one code higher (37 against 36, 3.948 against 3.861 MHz), so its integrator ended close enough to zero for the step to decide the bit; there the sigma reads 1.84% and the rest 1.10%. The common mode of the filter nodes against the replica's inputs in the windows spreads 20.7 mV sigma (cm_vs_replica_mv), which at the review's 0.015% per mV at code 34 is about 0.3%, and may be larger at the highest codes. The wrong first bits of five samples, the one cause found and removed, came from vbt (MSB lost while vbt was still charging, above). A variant that joins the replica's outputs whenever it does not integrate, to take the preload residue off the ladder, was begun on a scratch branch on the circuit before the vbt change and was not finished or measured; it was set aside once the vbt change took the preload residue of sample 2 from 0.76% to 0.10%.
 
 ## THD at fast_high_passives under mismatch (open)
 THD at fast_high_passives is -43.3 dB at code 52 without mismatch, and three of the 20 samples there miss -40 dB: sample 11 at -39.48 dB, sample 20 at -39.78 dB and sample 10 at -39.86 dB. At slow the worst of the 20 is -42.08 dB and at fast -41.50 dB, and the top current keeps 11.4 uA above the peak at worst (slow, sample 17) and 18.9 uA at fast_high_passives, so no cascode runs out of current. The samples scatter with their node common mode and differential offset (sample 11: node common mode -16 mV, output offset -6.6 mV; sample 5: +34 mV and -1.7 mV, -44.7 dB), which is the spread of out_cm_mismatch. At the highest codes the cells carry the largest signal current for the same swing, since the high passives ask for the most gm, so the distortion is largest there for the same tail current. The top current set as a ratio (62.9 to 67.2 uA a side) took the nominal figure there from -40.9 to -43.3 dB and met slow and fast.
+
+## CI still over 30 minutes (open)
+With the 20 ns step, CI on a clean clone of commit 911bb50 took 2188 s, 2067 s of them in the specification's rows and 107 s in the planted faults, against 2131 s before it: the step took a third of the transient's points away, but mostly in stretches where each point solved in few iterations, and the calibrate runs of CI spanned 30.6 minutes (15:50 to 16:21 on the run's clock, with cmfb and tune_settle among them). One calibrate run takes 176 s on one thread alone at tt (`signoff sim signoff/powtune.toml calibrate --corner tt --samples 0 -j 1`), and 165 to 200 s with eight runs at once, so the 64 runs that the rows ask for fill the 8 cores for about 25 minutes before the other benches. What is left to try: the small-signal deck's second single-point .ac and the op of the next code, the replica_mismatch bench's ten group decks in every sample (about 4 minutes of CI, for reported rows), and the transient's cost per point in the search.
