@@ -170,12 +170,12 @@ The plan was reviewed before any circuit was drawn, by reviewers who worked conc
    * - SC-1
      - The ladder turned cell-to-cell gm errors into 3.3% sigma of calibrated cutoff at slow, with sample 13 0.2% inside the window, and the replica's code departed by 0.72 codes sigma from what the filter's common part asked for.
      - Blocker
-     - Gate area on the tune diode stack (ten 202/0.15), the fifth switch (five 101/0.15) and the tail (four 162/2.8), wider R8 and source segments, short tune copies (27/1) and a 2.5 I_tune vtn diode in tune_gen, with the bias_gen and tune_gen counterparts sized alike. One cell's gm spreads 0.496% about the six cells' mean (replica_mismatch bench, 20 samples at slow), from 0.60%, and the replica's gm against the filter cells' mean 0.453% sigma, from 0.75%. The vbt diode at 30 uA ended the wrong first bits of five samples. The calibrated cutoff has 2.04% sigma at slow, 1.76% at fast and 2.07% at fast_high_passives, and its worst sample at slow is 3.861 MHz, -3.5% (calibrate bench, 20 samples at slow, fast and fast_high_passives, circuit of commit 8055b8d). Of the 2.04%, the cell-to-cell ratio part is 1.33% and the replica-side rest 1.42% (0.62 codes, 0.29 of it quantisation); about 1.1% of the rest has no measured cause yet (design failure notes). tune_settle reads 0.05 to 0.14% at the four corners against 0.2%, and bias_settle at most 0.92 mV in the samples.
+     - Gate area on the tune diode stack (ten 202/0.15), the fifth switch (five 101/0.15) and the tail (four 162/2.8), wider R8 and source segments, short tune copies (27/1) and a 2.5 I_tune vtn diode in tune_gen, with the bias_gen and tune_gen counterparts sized alike. One cell's gm spreads 0.496% about the six cells' mean (replica_mismatch bench, 20 samples at slow), from 0.60%, and the replica's gm against the filter cells' mean 0.453% sigma, from 0.75%. The vbt diode at 30 uA ended the wrong first bits of five samples. The calibrated cutoff has 1.84% sigma at slow, 1.76% at fast and 2.01% at fast_high_passives, and its worst sample at slow is 4.174 MHz, +4.35% (CI run of commit 911bb50; 2.04% at slow in the run of commit 8055b8d, where one sample ended a code lower). Of the 1.84%, the cell-to-cell ratio part is 1.33% and the replica-side rest 1.10% (0.48 codes, 0.29 of it quantisation); part of the rest has no measured cause yet (design failure notes). tune_settle reads 0.05 to 0.14% at the four corners against 0.2%, and bias_settle at most 0.92 mV in the samples.
      - Own rows cell_gm_sigma (0.35%) and cutoff_sigma (1.5%), both pending with their attempts; replica_ratio (gate, 0.5%), tune_settle and bias_settle met; locked row cutoff_mismatch.
    * - SC-2
      - The top sources carried 49.0 uA at slow and 52.6 uA at tt against 46 uA of peak signal current, and sample 17 at slow gave -22.4 dB of THD.
      - Major
-     - The top current is set as a ratio by cascoded top-source diodes in bias_gen, and is 62.9, 65.2 and 67.2 uA a side at slow, tt and fast (gm_cell bench). The least current left above the signal on the starved side is 18.5 uA at the four corners (slow) and 11.4 uA over the samples (slow, sample 17). THD over the 20 samples is -42.1 dB at worst at slow and -41.5 dB at fast, but -39.5 dB at fast_high_passives (sample 11), where three samples miss -40 dB (calibrate bench, 20 samples at slow, fast and fast_high_passives, circuit of commit 8055b8d).
+     - The top current is set as a ratio by cascoded top-source diodes in bias_gen, and is 62.9, 65.2 and 67.2 uA a side at slow, tt and fast (gm_cell bench). The least current left above the signal on the starved side is 18.5 uA at the four corners (slow) and 10.8 uA over the samples (slow, sample 17). THD over the 20 samples is -42.1 dB at worst at slow and -41.5 dB at fast, but -39.5 dB at fast_high_passives (sample 11), where three samples miss -40 dB (CI run of commit 911bb50).
      - Own rows top_current_headroom and top_current_headroom_mismatch met; thd_margin (-42 dB at the four corners) met at -43.3 dB; thd_mismatch met at slow and fast and pending at fast_high_passives.
    * - SC-3
      - After done the replica's outputs stayed on the V_th taps, and its CMFB pushed its offset current into the ladder, so vcm, the reference of every node, ranged 0.423 to 0.473 V over the 20 samples at slow. The output common mode into the ADC reached 0.383 V in one sample while node_cm, taken against vcm, read -41 mV.
@@ -210,7 +210,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who worked conc
    * - PB-1
      - 62 uA of top current left 6.5 uA in the worst sample, not 15.
      - Major
-     - The rows ask 15 uA above the nominal peak at every corner and 5 uA on the starved side of every sample. The least is 18.5 uA at the corners and 11.4 uA over the samples at slow and fast_high_passives (calibrate bench, 20 samples at slow, fast and fast_high_passives, circuit of commit 8055b8d).
+     - The rows ask 15 uA above the nominal peak at every corner and 5 uA on the starved side of every sample. The least is 18.5 uA at the corners and 10.8 uA over the samples at slow and fast_high_passives (CI run of commit 911bb50).
      - Own rows top_current_headroom and top_current_headroom_mismatch.
    * - PB-2
      - bias_gen and the CMFB amplifiers cannot pay for 62 uA of top current within 4 mW.
@@ -225,7 +225,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who worked conc
    * - PB-4
      - The error budget did not close at 20 samples.
      - Major
-     - The replica's gm against the filter cells' mean is 0.453% sigma at slow (replica_mismatch bench, 20 samples), inside 0.5%. The calibrated cutoff's sigma is 2.04% at slow against 1.5%, from the cell-to-cell spread (0.496% against 0.35%) and a replica-side rest not yet traced in full; the worst sample is -3.5%, inside the budget's ±4.5%.
+     - The replica's gm against the filter cells' mean is 0.453% sigma at slow (replica_mismatch bench, 20 samples), inside 0.5%. The calibrated cutoff's sigma is 1.84% at slow against 1.5%, from the cell-to-cell spread (0.496% against 0.35%) and a replica-side rest not yet traced in full; the worst sample is +4.35%, inside the budget's ±4.5% (CI run of commit 911bb50).
      - Own rows replica_ratio (met), cell_gm_sigma and cutoff_sigma (pending); locked row cutoff_mismatch.
    * - PB-5
      - The small-signal deck held every phase of the search at 0, which preloads C_int from the V_th taps with the replica on, so .op, .ac and .noise saw the replica unparked, and the agreement of the decks was checked on vtune only, which does not depend on vcm.
