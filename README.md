@@ -67,7 +67,7 @@ All figures are from the schematic (no block is drawn yet). They come from the s
 | cmfb_stability | at least 45 deg | 54.6 deg | tt | 9.6 deg |
 | model_cutoff, logic_bench, logic_reset, logic_setup_slack, logic_hold_slack, logic_route | | | | not built yet (signoff/pending) |
 
-The calibrated cutoff's sigma is 1.84% at slow and 1.76% at fast (2.01% at fast_high_passives), against the own row's 1.5% at slow, so the locked row cutoff_mismatch holds with the worst sample at +4.35%, just inside the plan's ±4.5%, and not with the margin that 1.5% would give. Of the 1.84% at slow, the cells' gm spread in the ladder gives about 1.33% and the replica-side rest 1.10%, of which quantisation is 0.67% (Design failures, replica-side residue). One sample near a code boundary (17) ends one code apart between runs whose largest time step differs, which moves the sigma between 1.84% and 2.04%. THD meets -40 dB in every sample at slow and fast, but misses it in three samples at fast_high_passives (-39.5 dB at worst), where the highest codes carry the largest signal currents. The node common mode still spreads ±50 mV under mismatch from the cells' own common-mode offsets, so the output common mode into the ADC misses 25 mV in samples at slow and fast. The saturation margin of the folding sinks is 101 mV at slow, as the plan's budget asks, but 63 mV at 85 C, against the own row's 100 mV at every corner. The cell delay (1.02 ns at fast_high_passives) and the output resistance (0.85 MOhm at fast) stay over their budgets. Rows that are not met, and parts that are not built yet, are listed in signoff/pending with their reasons and attempts, and the attempts are in doc/failures.md. The noise is an estimate from .noise with the search's phases held at their levels after done and the replica parked, since ngspice has no periodic noise analysis. Both planted faults were caught in the same CI run: top_source_length as a miss of cmfb_stability, replica_sense_swap as a miss of the own row cmfb_loop_gain. The crossing corners that the locked corners leave out are recorded in Crossing runs, under doc/.
+The calibrated cutoff's sigma is 1.84% at slow and 1.76% at fast (2.01% at fast_high_passives), against the own row's 1.5% at slow, so the locked row cutoff_mismatch holds with the worst sample at +4.35%, just inside the plan's ±4.5%, and not with the margin that 1.5% would give. Of the 1.84% at slow, the cells' gm spread in the ladder gives about 1.33% and the replica-side rest 1.10%, of which quantisation is 0.67% (Design failures, replica-side residue). One sample near a code boundary (17) ends one code apart between runs whose largest time step differs, which moves the sigma between 1.84% and 2.04%. THD meets -40 dB in every sample at slow and fast, but misses it in three samples at fast_high_passives (-39.5 dB at worst), where the highest codes carry the largest signal currents. The node common mode still spreads ±50 mV under mismatch from the cells' own common-mode offsets, so the output common mode into the ADC misses 25 mV in samples at slow and fast. The saturation margin of the folding sinks is 101 mV at slow, as the plan's budget asks, but 63 mV at 85 C, against the own row's 100 mV at every corner. The cell delay (1.02 ns at fast_high_passives) and the output resistance (0.85 MOhm at fast) stay over their budgets. Rows that are not met, and parts that are not built yet, are listed in signoff/pending with their reasons and attempts, and the attempts are in doc/failures.md. The noise is an estimate from .noise with the search's phases held at their levels after done and the replica parked, since ngspice has no periodic noise analysis. Both planted faults were caught in the same CI run: top_source_length as a miss of cmfb_stability, replica_sense_swap as a miss of the own row cmfb_loop_gain. The crossing corners that the locked corners leave out are recorded in Crossing runs, under doc/ (run of commit ec28221): every block works there, and besides the misses above the integrator's C_eff lies 0.66 and 0.73% above the MIM of C_int at the two slow crossings with low passives, over the own row integrator_ceff's 0.5%.
 
 `.ci/run` took 2188 s (36.5 minutes, 2067 s of them in the specification's rows and 107 s in the planted faults), over the plan's 30 minutes (Design failures, run time) on this machine's 8 cores, from a clean clone with an empty HOME. One calibrate run (the whole IP, transient and small-signal deck) took 176 s on one thread at tt (`signoff sim signoff/powtune.toml calibrate --corner tt --samples 0 -j 1`, alone on the machine).
 
