@@ -194,3 +194,6 @@ THD at fast_high_passives is -43.3 dB at code 52 without mismatch, and three of 
 
 ## CI still over 30 minutes (open)
 With the 20 ns step, CI on a clean clone of commit 911bb50 took 2188 s, 2067 s of them in the specification's rows and 107 s in the planted faults, against 2131 s before it: the step took a third of the transient's points away, but mostly in stretches where each point solved in few iterations, and the calibrate runs of CI spanned 30.6 minutes (15:50 to 16:21 on the run's clock, with cmfb and tune_settle among them). One calibrate run takes 176 s on one thread alone at tt (`signoff sim signoff/powtune.toml calibrate --corner tt --samples 0 -j 1`), and 165 to 200 s with eight runs at once, so the 64 runs that the rows ask for fill the 8 cores for about 25 minutes before the other benches. What is left to try: the small-signal deck's second single-point .ac and the op of the next code, the replica_mismatch bench's ten group decks in every sample (about 4 minutes of CI, for reported rows), and the transient's cost per point in the search.
+
+## C_eff above its row at the slow crossings with low passives (open)
+The integrator's C_eff lies 0.66% above the MIM of C_int at slow_low_passives_cold and 0.73% at slow_low_passives_hot, over the own row integrator_ceff's 0.5%, while the locked corners give -0.26 to 0.30% (integrator bench, crossing runs of commit ec28221). With low passives the MIM is smallest (14.80 pF), so the same parasitic P a side (206 fF) is a larger part of it, and at slow the plates are flipped further from -V_th/2. It stays inside the plan's 1% for node parasitics and 2P, and the row judges only the locked corners.
