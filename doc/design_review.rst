@@ -115,7 +115,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who worked conc
    * - FC-7
      - The THD record overlapped the calibration and the bench exited 0 after reporting it.
      - Minor
-     - The transient ends at 26 us and the THD record starts 2 us after done; every failure the bench detects makes it exit non-zero after printing what it got.
+     - The transient ends at 20 us (26 us until the run-time changes of PR-5) and the THD record starts 2 us after done; every failure the bench detects makes it exit non-zero after printing what it got.
      - The calibrate bench at every corner and sample.
    * - FC-8
      - At fast, vtune rose to 2.3 V when the code first stepped.

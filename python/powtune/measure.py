@@ -157,7 +157,7 @@ def integrated_noise(freq, density, f_low, f_high):
 
 
 def _window(time, start, stop):
-    """The record's points strictly inside start to stop, once the record is known to cover them."""
+    """The record's points strictly inside start to stop; fails on an empty interval or one the record does not cover."""
     if not start < stop:
         raise MeasureError(f"the interval {start:.4g} to {stop:.4g} s is empty")
     if start < time[0] or stop > time[-1] * (1 + 1e-12):
