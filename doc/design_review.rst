@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reviewers who worked concrete cases through it by reading and arithmetic, with no circuit simulation. A second reading of the plan added three cases (R-1 to R-3). The first cut was then reviewed with simulations where the sign-off does not look (FC-1 to FC-12), and the revised plan was read again against short simulations (PR-1 to PR-5). The second cut answers both. The second cut was then reviewed in place (SC-1 to SC-8) and the plan read against it (PB-1 to PB-5); their rows follow PR-5. The table keeps each finding with its failing case, its severity, what was done about it and what covers it now. "Pending" means the part that covers it is not built yet, and the item stands in signoff/pending.
+The plan was reviewed before any circuit was drawn, by reviewers who worked concrete cases through it by reading and arithmetic, with no circuit simulation. A second reading of the plan added three cases (R-1 to R-3). The first cut was then reviewed with simulations where the sign-off does not look (FC-1 to FC-12), and the revised plan was read again against short simulations (PR-1 to PR-5). The second cut answers both. The second cut was then reviewed in place (SC-1 to SC-8) and the plan read against it (PB-1 to PB-5); their rows follow PR-5. ST-1, last, is a start-up fault of the whole IP found after them. The table keeps each finding with its failing case, its severity, what was done about it and what covers it now. "Pending" means the part that covers it is not built yet, and the item stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -70,8 +70,8 @@ The plan was reviewed before any circuit was drawn, by reviewers who worked conc
    * - R-1
      - At power-up the first bits can be decided before vbn has charged its sink gates, and a wrong MSB stays, while every bench started from a settled operating point.
      - Major
-     - The search waits 13 cycles after the synchroniser before the first bit, and vbn is driven by a half-scale replica of a whole cell side (45 uA). With 8 cycles the case held: after the sinks were widened to 400 um, vbn took about 3 us to charge at slow, and in one of 20 mismatch samples vbpt was still 48 mV from its final value when the first window opened. The calibration now ends after 39.5 cycles. The calibrate transient ramps vdd, ibias and vref up from zero over 1 us and releases rst_n at 2.125 us. vdd, vref and ibias must be valid when rst_n is released.
-     - The calibrate bench at every corner and sample starts from the ramp and prints bias_settle_mv, the error of vbn and vbpt at the first window against their final values. The project's own row bias_settle holds it within 5 mV, and the 20 samples at slow stay within 0.9 mV.
+     - The search waits 35 cycles after the synchroniser before the first bit, and vbn is driven by a half-scale replica of a whole cell side (45 uA). At slow the bias lines, vcm and the replica's common mode settle within 5 mV about 5.8 us after the supplies arrive, and with rst_n released as they arrive the first window opens 9.8 us after them. The calibration ends 61.25 cycles after the release. The calibrate transient ramps vdd, ibias and vref up from zero over 1 us (20 ns in two rows) and releases rst_n as they arrive. rst_n may be released as soon as vdd, vref and ibias are valid.
+     - The calibrate bench at every corner and sample starts from the ramp and prints bias_settle_mv, the error of the bias lines at the first window against their final values, and startup_margin_us, the time from the last moment that a bias line, vcm or the replica's common mode is 5 mV from its level before the first window to that window. Own rows bias_settle (5 mV), startup_margin with its mismatch and 20 ns rows (at least 2 us), startup_cutoff and startup_cutoff_mismatch.
    * - R-2
      - No bench puts the extracted transconductor back into the filter, so every row can pass on schematics while layout excess phase lowers fc.
      - Major
@@ -215,7 +215,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who worked conc
    * - PB-2
      - bias_gen and the CMFB amplifiers cannot pay for 62 uA of top current within 4 mW.
      - Blocker
-     - The parked replica draws nothing once done: power at tt went from 3.969 to 3.462 mW with the top current unchanged (calibrate bench on the schematic). A reset powers it up again, and the 13-cycle bias wait covers its settling (see SC-3). With the top current then raised to 65.2 uA a side at tt, the power at tt is 3.861 mW (calibrate bench on the schematic, circuit of commit 8055b8d).
+     - The parked replica draws nothing once done: power at tt went from 3.969 to 3.462 mW with the top current unchanged (calibrate bench on the schematic). A reset powers it up again, and the search's bias wait covers its settling (see SC-3). With the top current then raised to 65.2 uA a side at tt, the power at tt is 3.861 mW (calibrate bench on the schematic, circuit of commit 8055b8d).
      - Row power and own row power_budget (3.9 mW).
    * - PB-3
      - Four times the gate area would load the bias and tune lines four times.
@@ -232,3 +232,8 @@ The plan was reviewed before any circuit was drawn, by reviewers who worked conc
      - Major
      - The deck holds every phase at the level that the transient ends on (hold and park high, the rest low), and the bench fails unless the decks agree on vcm within 0.5 mV as well as on vtune within a quarter LSB. They agree on vcm within 5 uV at the four corners (calibrate bench on the schematic).
      - The calibrate bench at every corner and sample (vcm_error_mv, vtune_error_lsb).
+   * - ST-1
+     - Released as the supplies arrived, the search decided the MSB inside the power-up upset: slow calibrated to 3.56 MHz, 7 of 20 samples missed 7% (calibrate bench, schematic).
+     - Major
+     - A 35-cycle wait, 4 us past the settling.
+     - Own rows of R-1.

@@ -17,7 +17,7 @@ module sar_cal_cosim (
     logic [5:0] code;
 
     sar_cal #(
-        .WAIT  (13),
+        .WAIT  (35),
         .SETTLE(2)
     ) search (
         .clk     (din[9]),

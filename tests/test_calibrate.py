@@ -2,7 +2,8 @@ import re
 
 import pytest
 
-from powtune.calibrate import BenchError, node_voltages, seed, simulate, small_signal_deck, transient_deck
+from powtune.calibrate import (BenchError, node_voltages, seed, simulate, small_signal_deck, supply_ramp,
+                               transient_deck)
 
 def wrnodev(time, nodes):
     """A record as ngspice's wrnodev writes it."""
@@ -85,7 +86,7 @@ def run_folder(tmp_path):
 
 def decks(folder):
     header, netlist = str(folder / "header.spice"), str(folder / "cells.spice")
-    return [transient_deck(header, netlist, 1.8, 0.5), small_signal_deck(header, netlist, 1.8, 29, PARKED)]
+    return [transient_deck(header, netlist, 1.8, 0.5, 1e-6), small_signal_deck(header, netlist, 1.8, 29, PARKED)]
 
 
 def test_decks_write_their_records_by_bare_names(run_folder):
@@ -108,3 +109,29 @@ def test_records_land_in_a_run_folder_with_capitals_and_spaces(run_folder):
     deck = "* record\nv1 a 0 1.2\nr1 a b 1k\nr2 b 0 1k\n.control\nop\nwrnodev half.ic\nquit\n.endc\n.end\n"
     simulate(deck, run_folder / "record.sp")
     assert node_voltages(run_folder / "half.ic") == pytest.approx({"a": 1.2, "b": 0.6})
+
+
+# The supplies' ramp, with rst_n released at its end
+
+@pytest.mark.parametrize("text, seconds", [("20n", 20e-9), ("1u", 1e-6), ("1e-6", 1e-6), ("20ns", 20e-9), ("1.5u", 1.5e-6)])
+def test_ramp_reads_a_time(monkeypatch, text, seconds):
+    monkeypatch.setenv("SIGNOFF_RAMP", text)
+    assert supply_ramp() == pytest.approx(seconds)
+
+
+def test_ramp_defaults_to_one_microsecond(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_RAMP", raising=False)
+    assert supply_ramp() == pytest.approx(1e-6)
+
+
+@pytest.mark.parametrize("text", ["abc", "5n", "3u", "62.5n", "1.31u"])
+def test_ramp_refuses_a_bad_time_or_a_release_on_a_clock_edge(monkeypatch, text):
+    monkeypatch.setenv("SIGNOFF_RAMP", text)
+    with pytest.raises(BenchError):
+        supply_ramp()
+
+
+def test_reset_is_released_at_the_ramps_end(run_folder):
+    deck = transient_deck(str(run_folder / "header.spice"), str(run_folder / "cells.spice"), 1.8, 0.5, 20e-9)
+    assert "vsupply vdd_source 0 pwl(0 0 2e-08 1.8)" in deck
+    assert "vreset reset_source 0 pwl(0 0 2e-08 0 2.2e-08 1.8)" in deck

@@ -18,18 +18,24 @@ LEVELS = ["spice/filter.spice", "spice/cal.spice", "spice/logic_io.spice", "spic
 COSIM = ROOT / "build/sar_cal_cosim.so"
 
 PERIOD = 250e-9
+# The clock's rising edges lie a quarter period after each multiple of the period, so that a
+# release at a round time such as 20 ns or 1 us falls 40 ns or more from an edge and the
+# synchroniser takes it at a defined edge.
+CLOCK_DELAY = PERIOD / 4
+EDGE_CLEARANCE = 10e-9
+# vdd, vref and ibias rise from zero over the ramp, 1 us unless a row sets the parameter ramp,
+# and rst_n is released as they arrive, the earliest release that the README allows.
 RAMP = 1e-6
-RELEASE = 2.125e-6
 SIGNAL_HZ = 200e3
 # One period of the test tone is a whole record of the filter's periodic steady state: over
 # the four corners it gives the THD of two periods within 0.01 dB, starting 1 us after done as
 # well as 2 us, and it leaves 5 us of the transient out.
 THD_PERIODS = 1
 # THD and power are taken from SETTLING after done, and the THD record must end by STOP.
-# Done comes 39.5 cycles after the release in every corner and sample, at 12.0 us, which
-# leaves 1 us of slack; a later done fails the bench.
+# Done comes 61.25 cycles after a release at 1 us, at 16.3 us, which leaves 1.2 us of slack;
+# a later done fails the bench.
 SETTLING = 2e-6
-STOP = 20e-6
+STOP = 24.5e-6
 # Largest time step of the calibration transient. The clock's edges are breakpoints and the
 # truncation error sets the step elsewhere; 20 ns gives the same code, cutoff and noise and
 # THD within 0.002 dB against 5 ns at tt, slow and fast_high_passives with 30% fewer points.
@@ -41,6 +47,8 @@ ADC_COMMON_MODE = 0.45
 # a factor of ten or more on either side.
 VCM_AGREEMENT_MV = 0.5
 START_CODE = 32
+# A bias line or common mode counts as settled within 5 mV of its level before the first window
+SETTLED_MV = 5
 PLATES = ("xip.xcal.xintegrator.top", "xip.xcal.xintegrator.bot")
 # vbs and cmr are left out: every cell's sense and bias_gen's reference move together on them,
 # so their kicks at each window cancel in the common-mode loops.
@@ -98,12 +106,15 @@ def includes(header, netlist):
     return "\n".join(f'.include "{path}"' for path in paths)
 
 
-def surroundings(vdd, ramped):
-    """The world around the IP: supply, bandgap reference, bias current, front end and ADC."""
-    if ramped:
-        supply = f"pwl(0 0 {RAMP} {vdd})"
-        reference = f"pwl(0 0 {RAMP} 0.9)"
-        bias = f"pwl(0 0 {RAMP} 10u)"
+def surroundings(vdd, ramp=None):
+    """The world around the IP: supply, bandgap reference, bias current, front end and ADC.
+
+    With a ramp the supplies rise from zero over it, else they are constant.
+    """
+    if ramp:
+        supply = f"pwl(0 0 {ramp:g} {vdd})"
+        reference = f"pwl(0 0 {ramp:g} 0.9)"
+        bias = f"pwl(0 0 {ramp:g} 10u)"
         inputs = (f"sin(0.45 0.15 {SIGNAL_HZ})", f"sin(0.45 -0.15 {SIGNAL_HZ})")
     else:
         supply, reference, bias = f"dc {vdd}", "dc 0.9", "dc 10u"
@@ -131,21 +142,22 @@ xip {PORTS} powtune
 """
 
 
-def transient_deck(header, netlist, vdd, duty):
+def transient_deck(header, netlist, vdd, duty, ramp):
+    """The calibration transient, with rst_n released as the supplies arrive at the ramp's end."""
     # The wrapper's output vector: the code, done, then the phases
     bridges = " ".join(CONTROLS[:6] + ["done"] + PHASES)
     outputs = " ".join(f"d_{name}" for name in bridges.split())
     cascodes = "\n".join(f"let top_{cell}_{side} = {cascode_current(cell, side)}" for cell, side in CASCODES)
     return f"""* Powtune calibration transient
 {includes(header, netlist)}
-{surroundings(vdd, ramped=True)}
+{surroundings(vdd, ramp)}
 * Bench clock: 4 MHz, 1 ns edges through 50 ohm, received by a kit buffer
-vclock clock_source 0 pulse(0 {vdd} 0 1n 1n {duty * PERIOD - 1e-9} {PERIOD})
+vclock clock_source 0 pulse(0 {vdd} {CLOCK_DELAY:g} 1n 1n {duty * PERIOD - 1e-9} {PERIOD})
 rclock clock_source clk 50
 xclock clk 0 0 vdd vdd clock_in sky130_fd_sc_hd__buf_2
 
-* Reset held low through the power-up, then released
-vreset reset_source 0 pwl(0 0 {RELEASE} 0 {RELEASE + 2e-9} {vdd})
+* Reset held low while the supplies rise, and released as they arrive
+vreset reset_source 0 pwl(0 0 {ramp:g} 0 {ramp + 2e-9:g} {vdd})
 rreset reset_source rst_n 1k
 voverride override 0 0
 
@@ -209,7 +221,7 @@ def small_signal_deck(header, netlist, vdd, code, phases):
     operating_point = "\n".join(f"let op_{name} = v({node})\necho \"op_{name} $&op_{name}\"" for name, node in OP_NODES.items())
     return f"""* Powtune small-signal deck at a held code
 {includes(header, netlist)}
-{surroundings(vdd, ramped=False)}
+{surroundings(vdd)}
 * The code and the phases held into the same buffers at their levels after done, so that
 * the replica is parked here as in the transient
 {holding(code)}
@@ -316,6 +328,24 @@ def clock_duty():
     return duty
 
 
+def supply_ramp():
+    """The supplies' rise time in seconds, RAMP unless a row sets the parameter ramp (at = {ramp = "20n"})."""
+    text = os.environ.get("SIGNOFF_RAMP")
+    if text is None:
+        return RAMP
+    match = re.fullmatch(r"\s*([0-9]*\.?[0-9]+(?:e[-+]?[0-9]+)?)\s*(n|u)?s?\s*", text, re.I)
+    if not match:
+        raise BenchError(f"ramp {text!r} is not a time such as 20n or 1u")
+    ramp = float(match[1]) * {None: 1, "n": 1e-9, "u": 1e-6}[match[2] and match[2].lower()]
+    if not 10e-9 <= ramp <= 2e-6:
+        raise BenchError(f"ramp {ramp:g} s is outside 10 ns to 2 us")
+    # rst_n is released at the ramp's end, which must stay clear of the clock's rising edges
+    offset = (ramp - CLOCK_DELAY) % PERIOD
+    if min(offset, PERIOD - offset) < EDGE_CLEARANCE:
+        raise BenchError(f"a release at {ramp:g} s would fall within {EDGE_CLEARANCE:g} s of a rising clock edge")
+    return ramp
+
+
 def simulate(deck, path):
     path.write_text(deck)
     log = path.with_suffix(".log")
@@ -345,7 +375,7 @@ def echoed(text, name):
     return float(match[1])
 
 
-def transient_figures(folder, vdd, figures, failed):
+def transient_figures(folder, vdd, release, figures, failed):
     """Figures of the calibration transient, and its end state for the small-signal deck.
 
     The end state holds the code, each phase as 0 or 1, the final vtune and the final vcm,
@@ -358,10 +388,10 @@ def transient_figures(folder, vdd, figures, failed):
     code = sum(int(final[f"code{bit}"] > vdd / 2) << bit for bit in range(6))
     figures["code"] = code
     if done:
-        figures["cal_cycles"] = (done[0] - RELEASE) / PERIOD
+        figures["cal_cycles"] = (done[0] - release) / PERIOD
     else:
         failed.append("done never rose")
-    windows = [t for t in crossings(time, logic[:, 2 * LOGIC.index("run") + 1], vdd / 2) if t > RELEASE]
+    windows = [t for t in crossings(time, logic[:, 2 * LOGIC.index("run") + 1], vdd / 2) if t > release]
     if not windows:
         failed.append("no integration window was seen")
 
@@ -387,7 +417,31 @@ def transient_figures(folder, vdd, figures, failed):
         ends = [start + PERIOD - 1e-9 for start in windows]
         figures["replica_cm_mv"] = 1e3 * worst(np.interp(ends, replica[:, 0], replica[:, 1]))
 
+    # Start-up: the last time before the first window at which a bias line, vcm, or the
+    # replica's input or output common mode is more than SETTLED_MV from its level in the period
+    # before that window, and the time left from then to the window. The filter nodes are left
+    # out: their common mode carries the test tone's even part (about 10 mV at slow), and it
+    # does not reach the search.
+    def startup():
+        bias = read_table(folder / "bias.txt", 2 * len(BIAS_LINES))
+        levels = read_table(folder / "common_mode.txt", 2 * len(COMMON_MODES))
+        reference = read_table(folder / "vcm.txt", 2)
+        replica = read_table(folder / "replica.txt", 2)
+        series = ([(bias[:, 0], bias[:, column]) for column in range(1, 2 * len(BIAS_LINES), 2)]
+                  + [(reference[:, 0], reference[:, 1]), (levels[:, 0], levels[:, 1]), (replica[:, 0], replica[:, 1])])
+        first = windows[0]
+        latest = 0.0
+        for time, level in series:
+            settled = average(time, level, first - PERIOD, first)
+            away = np.nonzero((time < first) & (np.abs(level - settled) > SETTLED_MV * 1e-3))[0]
+            if len(away):
+                latest = max(latest, time[away[-1]])
+        figures["first_window_us"] = 1e6 * first
+        figures["startup_settle_us"] = 1e6 * latest
+        figures["startup_margin_us"] = 1e6 * (first - latest)
+
     if windows:
+        attempt("start-up settling", startup, failed)
         attempt("preload residue", residue, failed)
         attempt("bias settling", bias_settle, failed)
         attempt("replica common mode", replica_cm, failed)
@@ -517,8 +571,9 @@ def main():
 
     # Every failure is collected, so that the figures found so far are still printed
     try:
-        simulate(transient_deck(header, netlist, vdd, clock_duty()), folder / "transient.sp")
-        final = transient_figures(folder, vdd, figures, failed)
+        ramp = supply_ramp()
+        simulate(transient_deck(header, netlist, vdd, clock_duty(), ramp), folder / "transient.sp")
+        final = transient_figures(folder, vdd, ramp, figures, failed)
         seed([folder / "half.ic", folder / "final.ic"], folder / "seed.spice")
         text = simulate(small_signal_deck(header, netlist, vdd, final["code"], final["phases"]), folder / "small_signal.sp")
         small_signal_figures(folder, text, final, figures, failed)

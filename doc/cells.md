@@ -132,4 +132,6 @@ Once the search is done the replica is powered down and parked. Every bias line 
 | run, drive, flip, hold, latch | out | Integrator and comparator phases; all low is the safe state |
 | park | out | Replica parked; rises half a cycle after done, with hold kept high, and falls at a reset |
 
+After the synchroniser takes the release, the search holds code 32 for WAIT = 35 cycles while the bias lines and the common-mode loops come up from power-up, then decides one bit in each of six trials of SETTLE = 2 cycles of preload, one window and one compare. done rises about 61 cycles after the release (61.25 when rst_n rises a quarter period before a clock edge).
+
 Under ovr_en the search is held in reset, and hold and park are both high, so the replica is parked while the code is overridden.

@@ -125,7 +125,7 @@ The worst loop is N2 at slow_low_passives_cold and the replica in hold at the ot
 | Replica common mode (mV) | within 25 (replica_cm) | 1.73 | 2.63 | 0.69 | -7.35 |
 | Top current left above the signal current (uA) | at least 15 (top_current_headroom) | 30.1 | 25.9 | 30.2 | 21.4 |
 | Bias settling error (mV) | within 5 (bias_settle) | -0.90 | -0.66 | -0.89 | 0.09 |
-| Calibration (cycles) | at most 120 (cal_cycles) | 39.5 | 39.5 | 39.5 | 39.5 |
+| Calibration (cycles) | at most 120 (cal_cycles) | 39.5 (13-cycle wait of that commit; 61.25 with the present 35) | 39.5 | 39.5 | 39.5 |
 | Group-delay variation to 3 MHz (ns) | reported | 0.80 | 1.10 | 0.58 | 0.98 |
 | Power (mW) | at most 4 at typical alone (power) | 3.439 | 3.164 | 3.375 | 4.428 |
 

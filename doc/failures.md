@@ -197,3 +197,12 @@ With the 20 ns step, CI on a clean clone of commit 911bb50 took 2188 s, 2067 s o
 
 ## C_eff above its row at the slow crossings with low passives (open)
 The integrator's C_eff lies 0.66% above the MIM of C_int at slow_low_passives_cold and 0.73% at slow_low_passives_hot, over the own row integrator_ceff's 0.5%, while the locked corners give -0.26 to 0.30% (integrator bench, crossing runs of commit ec28221). With low passives the MIM is smallest (14.80 pF), so the same parasitic P a side (206 fF) is a larger part of it, and at slow the plates are flipped further from -V_th/2. It stays inside the plan's 1% for node parasitics and 2P, and the row judges only the locked corners.
+
+# Start-up with rst_n released as the supplies arrive
+
+## MSB lost inside the power-up upset
+The calibrate bench held rst_n low until 2.125 us, 1.125 us after its 1 us supply ramp, so its first window opened at 6.4 us, just after the start-up upset ended, and no bench released rst_n as the supplies became valid, as the README allows. Released as they arrive, with the search's wait at 13 cycles, the first window opened 4.3 us after the supplies arrived. With a 20 ns ramp, slow calibrated to code 31 and 3.557 MHz (36 and 3.990 MHz from a settled start), while tt, fast and fast_high_passives kept their codes. With the 1 us ramp, 7 of the 20 samples at slow cleared the MSB and ended at code 31, from 3.378 MHz (sample 11) to 3.713 MHz (sample 3), against 3.72 MHz (samples 1, 2, 3, 8, 10, 11 and 16; calibrate bench, these runs with the wait at 13). bias_settle_mv passed everywhere but the 20 ns slow run (5.13 mV), since the bias lines had nearly arrived when the loops that they feed had not.
+
+Cause: the bias chain comes up in sequence. At slow with the 20 ns ramp vbp comes down from vdd to within 20 mV of its level at 3.8 us, vbpt leaves vdd only at 3.1 us, and vbn and vbt arrive at about 4.3 us. The common-mode loops of the replica and the filter then pass through an upset in which vcm falls to 0.21 V (at 4.0 us) and the filter nodes to 0.05 V, and vcm and the replica's common mode come within 5 mV of their settled levels only at 5.8 us. The 13-cycle wait put the first window inside it.
+
+Fix: the search waits 35 cycles instead of 13, so the first window opens 9.8 us after a release at the supplies' arrival, and done comes 61.25 cycles after the release (39.25 before). A faster start-up of the bias chain was not taken, since any device added ahead of the filter draws every mismatch sample again. The last moment that a bias line, vcm or the replica's common mode is 5 mV away now lies 4.04 us before the first window with the 20 ns ramp at slow (the least of the four corners) and 4.36 us before it in the worst of the 20 samples at slow (sample 10), with every code as from a settled start: slow 36, and 3.871 (sample 10) to 4.174 MHz (sample 15) over the samples (calibrate bench, these runs with the wait at 35). The bench now releases rst_n at the ramp's end, with the clock's edges a quarter period after each multiple of the period so that the release falls clear of an edge, and the own rows startup_margin (at least 2 us, at the corners, over the 20 samples at slow and with the 20 ns ramp), startup_cutoff and startup_cutoff_mismatch hold it.
