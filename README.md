@@ -99,7 +99,7 @@ The project needs `signoff`, the sign-off command that judges every row of the s
 | code[5:0], done | Output | Calibrated code and end of the calibration |
 | vtune | Output | Monitor of the tune voltage, for test only |
 
-rst_n may be released as soon as vdd, vref and ibias are valid. The search then holds code 32 for 35 clock cycles while the bias lines and the common-mode loops come up, decides the first bit in a window that opens 9.8 us after the release, and ends 61.25 cycles after it. At slow the bias lines, vcm and the replica's common mode come within 5 mV of their settled levels about 5.8 us after the supplies arrive, so the first window opens at least 4 us after they have settled, at the four corners and over the 20 samples at slow, with a supply ramp of 20 ns or 1 us (calibrate bench, rows startup_margin). Once done, the replica transconductor is powered down and parked off the ladder (its bias gates at their off rails, its outputs joined), and it stays parked under ovr_en. Another reset powers it up again, and the same wait covers its settling.
+rst_n may be released as soon as vdd, vref and ibias are valid. The search then holds code 32 for 35 clock cycles while the bias lines and the common-mode loops come up, decides the first bit in a window that opens 9.8 us after the release, and ends 61.25 cycles after it. At slow the bias lines, vcm and the replica's common mode come within 5 mV of their settled levels about 5.8 us after the supplies arrive, so the first window opens at least 4 us after they have settled, at the four corners and over the 20 samples at slow, with a supply ramp of 20 ns or 1 us (calibrate bench, rows startup_margin). Once done, the replica transconductor is powered down and parked off the ladder (its bias gates at their off rails, its outputs joined), and it stays parked under ovr_en. The code then holds until the next reset, so the cutoff is within 5% of 4 MHz at the temperature and supply of the calibration. After either changes, a new reset calibrates again: it powers the replica up, and the same wait covers its settling.
 
 ## Layout of the repository
 
