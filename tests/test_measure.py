@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from powtune.measure import (MeasureError, average, cutoff_hz, group_delay_s, group_delay_variation_s,
-                             integrated_noise, minimum, read_table, thd_db, transconductance, worst)
+                             integrated_noise, minimum, read_record, read_table, thd_db, transconductance, worst)
 
 
 def bessel3(freq, fc):
@@ -379,3 +379,18 @@ def test_read_table_garbled(tmp_path, text, message):
     path.write_text(text)
     with pytest.raises(MeasureError, match=message):
         read_table(path, 2)
+
+
+def test_record_keeps_the_last_row_of_a_printed_time(tmp_path):
+    path = tmp_path / "vcm.txt"
+    path.write_text("0 0.44\n1e-9 0.45\n1e-9 0.4500001\n1e-9 0.4500002\n2e-9 0.46\n")
+    table = read_record(path, 2)
+    assert table[:, 0].tolist() == [0, 1e-9, 2e-9]
+    assert table[1, 1] == 0.4500002
+
+
+def test_record_needs_one_time_in_each_row(tmp_path):
+    path = tmp_path / "bias.txt"
+    path.write_text("0 0.1 0 0.2\n1e-9 0.1 2e-9 0.2\n")
+    with pytest.raises(MeasureError):
+        read_record(path, 4)

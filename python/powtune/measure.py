@@ -35,6 +35,21 @@ def read_table(path, columns):
     return np.array(rows)
 
 
+def read_record(path, columns):
+    """A transient's wrdata record, (time, value) pairs, with one row for each time it prints.
+
+    At a clock edge ngspice can take steps of about 1e-16 s, which wrdata's eleven digits
+    print as the same time, with values that differ in their tenth digit. Of rows that print
+    the same time the last is kept.
+    """
+    table = read_table(path, columns)
+    times = table[:, 0::2]
+    if not np.all(times == times[:, :1]):
+        raise MeasureError(f"{path}: the time columns of a row differ")
+    keep = np.concatenate([table[1:, 0] != table[:-1, 0], [True]])
+    return table[keep]
+
+
 def _increasing(x, what):
     x = np.asarray(x, dtype=float)
     if x.ndim != 1 or len(x) < 2:

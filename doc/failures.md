@@ -206,3 +206,6 @@ The calibrate bench held rst_n low until 2.125 us, 1.125 us after its 1 us suppl
 Cause: the bias chain comes up in sequence. At slow with the 20 ns ramp vbp comes down from vdd to within 20 mV of its level at 3.8 us, vbpt leaves vdd only at 3.1 us, and vbn and vbt arrive at about 4.3 us. The common-mode loops of the replica and the filter then pass through an upset in which vcm falls to 0.21 V (at 4.0 us) and the filter nodes to 0.05 V, and vcm and the replica's common mode come within 5 mV of their settled levels only at 5.8 us. The 13-cycle wait put the first window inside it.
 
 Fix: the search waits 35 cycles instead of 13, so the first window opens 9.8 us after a release at the supplies' arrival, and done comes 61.25 cycles after the release (39.25 before). A faster start-up of the bias chain was not taken, since any device added ahead of the filter draws every mismatch sample again. The last moment that a bias line, vcm or the replica's common mode is 5 mV away now lies 4.04 us before the first window with the 20 ns ramp at slow (the least of the four corners) and 4.36 us before it in the worst of the 20 samples at slow (sample 10), with every code as from a settled start: slow 36, and 3.871 (sample 10) to 4.174 MHz (sample 15) over the samples (calibrate bench, these runs with the wait at 35). The bench now releases rst_n at the ramp's end, with the clock's edges a quarter period after each multiple of the period so that the release falls clear of an edge, and the own rows startup_margin (at least 2 us, at the corners, over the 20 samples at slow and with the 20 ns ramp), startup_cutoff and startup_cutoff_mismatch hold it.
+
+## Repeated times in a transient record
+In the CI run of commit b236312, fast_high_passives sample 20 gave no figures after done: at a clock edge at 15.8125 us ngspice had taken steps of about 1e-16 s, which wrdata's eleven digits print as the same time, and the measures refuse a time that does not increase. The calibrate bench now reads its transient records keeping the last of the rows that print one time (their values differ in the tenth digit). Read from that run's records, the sample gives code 49, -39.78 dB of THD and 3.965 MHz.
