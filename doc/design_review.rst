@@ -170,7 +170,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who worked conc
    * - SC-1
      - The ladder turned cell-to-cell gm errors into 3.3% sigma of calibrated cutoff at slow, with sample 13 0.2% inside the window, and the replica's code departed by 0.72 codes sigma from what the filter's common part asked for.
      - Blocker
-     - Gate area on the tune diode stack (ten 202/0.15), the fifth switch (five 101/0.15) and the tail (four 162/2.8), wider R8 and source segments, short tune copies (27/1) and a 2.5 I_tune vtn diode in tune_gen, with the bias_gen and tune_gen counterparts sized alike. One cell's gm spreads 0.496% about the six cells' mean (replica_mismatch bench, 20 samples at slow), from 0.60%, and the replica's gm against the filter cells' mean 0.453% sigma, from 0.75%. The vbt diode at 30 uA ended the wrong first bits of five samples. The calibrated cutoff has 1.84% sigma at slow, 1.76% at fast and 2.01% at fast_high_passives, and its worst sample at slow is 4.174 MHz, +4.35% (CI run of commit 911bb50; 2.04% at slow in the run of commit 8055b8d, where one sample ended a code lower). Of the 1.84%, the cell-to-cell ratio part is 1.33% and the replica-side rest 1.10% (0.48 codes, 0.29 of it quantisation); part of the rest has no measured cause yet (design failure notes). tune_settle reads 0.05 to 0.14% at the four corners against 0.2%, and bias_settle at most 0.87 mV in the samples at slow (CI run of commit 911bb50).
+     - Gate area on the tune diode stack (ten 202/0.15), the fifth switch (five 101/0.15) and the tail (four 162/2.8), wider R8 and source segments, short tune copies (27/1) and a 2.5 I_tune vtn diode in tune_gen, with the bias_gen and tune_gen counterparts sized alike. One cell's gm spreads 0.496% about the six cells' mean (replica_mismatch bench, 20 samples at slow), from 0.60%, and the replica's gm against the filter cells' mean 0.453% sigma, from 0.75%. The vbt diode at 30 uA ended the wrong first bits of five samples. The calibrated cutoff has 1.77% sigma at slow, 1.75% at fast and 2.09% at fast_high_passives, and its worst sample at slow is 4.174 MHz, +4.35% (CI run of commit bd457b8; 1.84% at slow in the CI run of commit 911bb50 and 2.04% in the run of commit 8055b8d, where one sample ended a code lower). Of the 1.84% of 911bb50, the cell-to-cell ratio part is 1.33% and the replica-side rest 1.10% (0.48 codes, 0.29 of it quantisation); part of the rest has no measured cause yet (design failure notes). tune_settle reads 0.05 to 0.14% at the four corners against 0.2%, and bias_settle at most 0.98 mV in the samples at slow (CI run of commit bd457b8).
      - Own rows cell_gm_sigma (0.35%) and cutoff_sigma (1.5%), both pending with their attempts; replica_ratio (gate, 0.5%), tune_settle and bias_settle met; locked row cutoff_mismatch.
    * - SC-2
      - The top sources carried 49.0 uA at slow and 52.6 uA at tt against 46 uA of peak signal current, and sample 17 at slow gave -22.4 dB of THD.
@@ -220,12 +220,12 @@ The plan was reviewed before any circuit was drawn, by reviewers who worked conc
    * - PB-3
      - Four times the gate area would load the bias and tune lines four times.
      - Major
-     - The tail grew 2.1 times and MD's area went to G only; vbt's diode runs at 30 uA, and tune_gen's vtn diode at 2.5 I_tune. bias_settle is at most 0.57 mV at the corners and 0.87 mV over the 20 samples at slow (CI run of commit 911bb50); tune_settle, the tune lines within SETTLE cycles after a step, is 0.05 to 0.14% at the four corners, and 0.04 to 0.09% at code 0.
+     - The tail grew 2.1 times and MD's area went to G only; vbt's diode runs at 30 uA, and tune_gen's vtn diode at 2.5 I_tune. bias_settle is at most 0.68 mV at the corners and 0.98 mV over the 20 samples at slow (CI run of commit bd457b8); tune_settle, the tune lines within SETTLE cycles after a step, is 0.05 to 0.14% at the four corners, and 0.04 to 0.09% at code 0.
      - Own rows bias_settle and tune_settle.
    * - PB-4
      - The error budget did not close at 20 samples.
      - Major
-     - The replica's gm against the filter cells' mean is 0.453% sigma at slow (replica_mismatch bench, 20 samples), inside 0.5%. The calibrated cutoff's sigma is 1.84% at slow against 1.5%, from the cell-to-cell spread (0.496% against 0.35%) and a replica-side rest not yet traced in full; the worst sample is +4.35%, inside the budget's ±4.5% (CI run of commit 911bb50).
+     - The replica's gm against the filter cells' mean is 0.453% sigma at slow (replica_mismatch bench, 20 samples), inside 0.5%. The calibrated cutoff's sigma is 1.77% at slow against 1.5%, from the cell-to-cell spread (0.496% against 0.35%) and a replica-side rest not yet traced in full; the worst sample is +4.35%, inside the budget's ±4.5% (CI run of commit bd457b8).
      - Own rows replica_ratio (met), cell_gm_sigma and cutoff_sigma (pending); locked row cutoff_mismatch.
    * - PB-5
      - The small-signal deck held every phase of the search at 0, which preloads C_int from the V_th taps with the replica on, so .op, .ac and .noise saw the replica unparked, and the agreement of the decks was checked on vtune only, which does not depend on vcm.

@@ -193,7 +193,7 @@ Over the 20 samples at slow the calibrated cutoff has 2.04% sigma. Each cell's i
 THD at fast_high_passives is -43.3 dB at code 52 without mismatch, and three of the 20 samples there miss -40 dB: sample 11 at -39.48 dB, sample 20 at -39.78 dB and sample 10 at -39.86 dB. At slow the worst of the 20 is -42.08 dB and at fast -41.50 dB, and the top current keeps 11.4 uA above the peak at worst (slow, sample 17) and 18.9 uA at fast_high_passives, so no cascode runs out of current. The samples scatter with their node common mode and differential offset (sample 11: node common mode -16 mV, output offset -6.6 mV; sample 5: +34 mV and -1.7 mV, -44.7 dB), which is the spread of out_cm_mismatch. At the highest codes the cells carry the largest signal current for the same swing, since the high passives ask for the most gm, so the distortion is largest there for the same tail current. The top current set as a ratio (62.9 to 67.2 uA a side) took the nominal figure there from -40.9 to -43.3 dB and met slow and fast.
 
 ## CI still over 30 minutes (open)
-With the 20 ns step, CI on a clean clone of commit 911bb50 took 2188 s, 2067 s of them in the specification's rows and 107 s in the planted faults, against 2131 s before it: the step took a third of the transient's points away, but mostly in stretches where each point solved in few iterations, and the calibrate runs of CI spanned 30.6 minutes (15:50 to 16:21 on the run's clock, with cmfb and tune_settle among them). One calibrate run takes 176 s on one thread alone at tt (`signoff sim signoff/powtune.toml calibrate --corner tt --samples 0 -j 1`), and 165 to 200 s with eight runs at once, so the 64 runs that the rows ask for fill the 8 cores for about 25 minutes before the other benches. What is left to try: the small-signal deck's second single-point .ac and the op of the next code, the replica_mismatch bench's ten group decks in every sample (about 4 minutes of CI, for reported rows), and the transient's cost per point in the search.
+With the 20 ns step, CI on a clean clone of commit 911bb50 took 2188 s, 2067 s of them in the specification's rows and 107 s in the planted faults, against 2131 s before it: the step took a third of the transient's points away, but mostly in stretches where each point solved in few iterations, and the calibrate runs of CI spanned 30.6 minutes (15:50 to 16:21 on the run's clock, with cmfb and tune_settle among them). One calibrate run takes 176 s on one thread alone at tt (`signoff sim signoff/powtune.toml calibrate --corner tt --samples 0 -j 1`), and 165 to 200 s with eight runs at once, so the 64 runs that the rows ask for fill the 8 cores for about 25 minutes before the other benches. What is left to try: the small-signal deck's second single-point .ac and the op of the next code, the replica_mismatch bench's ten group decks in every sample (about 4 minutes of CI, for reported rows), and the transient's cost per point in the search. CI on a clean clone of commit bd457b8, whose transient is 24.5 us long for the 35-cycle wait, took 4406 s (4213 s in the rows, 171 s in the faults), with 68 calibrate runs. One calibrate run then took 252 s alone at tt, 173 s of it in the transient and 78 s in the unchanged small-signal deck, which had taken 38 s at tt when last timed, so the machine ran that deck at half the speed of then.
 
 ## C_eff above its row at the slow crossings with low passives (open)
 The integrator's C_eff lies 0.66% above the MIM of C_int at slow_low_passives_cold and 0.73% at slow_low_passives_hot, over the own row integrator_ceff's 0.5%, while the locked corners give -0.26 to 0.30% (integrator bench, crossing runs of commit ec28221). With low passives the MIM is smallest (14.80 pF), so the same parasitic P a side (206 fF) is a larger part of it, and at slow the plates are flipped further from -V_th/2. It stays inside the plan's 1% for node parasitics and 2P, and the row judges only the locked corners.
