@@ -33,7 +33,7 @@ With a fast tail the comparator gave inverted decisions for 1 mV inputs at a 0.5
 Through inv_2 the complement of a phase led its true line by up to 230 ps at slow. logic_io now uses clkinv_1 for the complements, and the worst skew is 99 ps.
 
 ## Reset released on a clock edge
-The calibrate bench first released rst_n exactly on a rising clock edge, so the synchroniser could take it one cycle early or late. Release is now a quarter period later (2.125 us).
+The calibrate bench first released rst_n exactly on a rising clock edge, so the synchroniser could take it one cycle early or late. Release then moved a quarter period later (2.125 us); the bench now releases at the end of its supply ramp, with the clock's edges a quarter period late (Start-up with rst_n released as the supplies arrive).
 
 ## Common-mode loops near oscillation at slow
 With 80 um, 1 um long top sources and 0.3 um triode devices, the cmfb bench gave 17 degrees of phase margin on node N2 and 20 degrees for the replica in hold at slow, with crossovers near 100 MHz. At slow the triode pair runs near its threshold, so the loop gain is highest there, and the large top sources put a pole at the CMFB node. The top sources are now 40 um by 0.5 um, the triode devices 0.15 um long, and each output carries 0.3 pF of MIM to vss. The worst margin is now about 81 degrees at slow and about 92 degrees at tt and fast (cmfb bench).
@@ -51,7 +51,7 @@ The wider sinks add capacitance at the folding node, whose pole sets each cell's
 In 20 mismatch samples at slow the calibrated cutoff ranged from 3.59 to 4.21 MHz, and two samples fell outside the 7% window (calibrate bench). The replica and the filter cells are different devices, and one cell's gm at code 32 had 3.5% sigma (gm_cell bench, 20 samples at slow). Widening the diode stack alone changed nothing. The string resistors were doubled in width, the local tune-current sink and the injected copies were made 10 um and 4 um long, and the tune diode was made a full copy of a switch stack, with R8 raised to keep the tuning range. The sigma fell to 2.7% at code 32 and to 0.7% at code 63, and the 20 samples now calibrate to 3.78 to 4.21 MHz. The low end has only 1.6% of margin, and the rest of the spread comes from the gate drive of the switches, which depends on each cell's own tail and tune currents.
 
 ## Bias still moving at the first bit
-With the wider sinks the vbn line carries about 200 pF, and at slow it took about 3 us to charge after the supply ramp. Until it settles, the replica's outputs push their common-mode current through the preload switches into the ladder, which lifts vcm to 0.54 V and holds vbpt near 0.07 V. With a wait of 8 cycles, one of 20 mismatch samples at slow opened its first window with vbpt 48 mV short of its final value. The wait is now 13 cycles, which puts the first window at 6.4 us and the end of the calibration at 39.5 cycles.
+With the wider sinks the vbn line carries about 200 pF, and at slow it took about 3 us to charge after the supply ramp. Until it settles, the replica's outputs push their common-mode current through the preload switches into the ladder, which lifts vcm to 0.54 V and holds vbpt near 0.07 V. With a wait of 8 cycles, one of 20 mismatch samples at slow opened its first window with vbpt 48 mV short of its final value. The wait then went to 13 cycles, which put the first window at 6.4 us and the end of the calibration at 39.5 cycles; it is 35 cycles since (Start-up with rst_n released as the supplies arrive).
 
 ## Ladder loaded by the replica during preload (open)
 During every preload the replica's outputs are tied to the vthp and vthn taps, so any difference between the replica's own common-mode point and vcm flows as current into the ladder. At slow the taps sit about 5 mV lower in preload than in the window, and V_th differs by about 1 mV, or 0.3%. The preload residue reached 0.23% of V_th in 20 mismatch samples at slow (0.54% before the longer bias wait), against at most 0.08% at the three corners. A buffered preload or a lower ladder impedance would remove it. With the second cut's amplifier, whose loop is held open during the preload, it reached 0.43% in the 20 samples at slow of the sign-off run (preload_residue_pct), against at most 0.05% at the four corners.
