@@ -1,7 +1,7 @@
 // Successive-approximation search for the 6-bit tune code of the replica transconductor.
 // After reset we hold code 32 for WAIT cycles while the bias lines and the common-mode loops
-// come up from power-up (within 5 mV about 5.8 us after the supplies arrive at slow), so that a
-// release as the supplies arrive leaves 4 us of margin before the first window; then try each bit from
+// come up from power-up (within 5 mV 5.8 us after the supplies arrive at slow, so a release as
+// they arrive leaves 4 us before the first window), then try each bit from
 // the MSB down (SETTLE cycles of preload, one period of integration reversed at the falling
 // edge, one cycle on hold for the compare), keeping the largest code whose gm is below the
 // target. Once done, hold stays high and park rises half a cycle later to power the replica

@@ -1,5 +1,6 @@
 """The calibrate bench: the whole IP calibrating itself, then .op, .ac and .noise at the found code."""
 
+import functools
 import os
 import re
 import subprocess
@@ -381,7 +382,12 @@ def transient_figures(folder, vdd, release, figures, failed):
     The end state holds the code, each phase as 0 or 1, the final vtune and the final vcm,
     which is the mean over the last signal period, or None if its record can't be read.
     """
-    logic = read_record(folder / "logic.txt", 2 * len(LOGIC))
+    # Each record is read once, however many figures use it
+    @functools.cache
+    def record(name, columns):
+        return read_record(folder / name, columns)
+
+    logic = record("logic.txt", 2 * len(LOGIC))
     time = logic[:, 0]
     final = {name: logic[-1, 2 * k + 1] for k, name in enumerate(LOGIC)}
     done = crossings(time, logic[:, 1], vdd / 2)
@@ -396,7 +402,7 @@ def transient_figures(folder, vdd, release, figures, failed):
         failed.append("no integration window was seen")
 
     def residue():
-        plates = read_record(folder / "plates.txt", 4)
+        plates = record("plates.txt", 4)
         residues = []
         for start in windows:
             plate = np.interp(start, plates[:, 0], plates[:, 1])
@@ -406,14 +412,14 @@ def transient_figures(folder, vdd, release, figures, failed):
 
     # Bias at the first window against its final value, since a wrong first bit stays
     def bias_settle():
-        bias = read_record(folder / "bias.txt", 2 * len(BIAS_LINES))
+        bias = record("bias.txt", 2 * len(BIAS_LINES))
         columns = range(1, 2 * len(BIAS_LINES), 2)
         figures["bias_settle_mv"] = 1e3 * worst([np.interp(windows[0], bias[:, 0], bias[:, column]) - bias[-1, column]
                                                  for column in columns])
 
     # Replica output common mode just before each window closes
     def replica_cm():
-        replica = read_record(folder / "replica.txt", 2)
+        replica = record("replica.txt", 2)
         ends = [start + PERIOD - 1e-9 for start in windows]
         figures["replica_cm_mv"] = 1e3 * worst(np.interp(ends, replica[:, 0], replica[:, 1]))
 
@@ -423,10 +429,10 @@ def transient_figures(folder, vdd, release, figures, failed):
     # out: their common mode carries the test tone's even part (about 10 mV at slow), and it
     # does not reach the search.
     def startup():
-        bias = read_record(folder / "bias.txt", 2 * len(BIAS_LINES))
-        levels = read_record(folder / "common_mode.txt", 2 * len(COMMON_MODES))
-        reference = read_record(folder / "vcm.txt", 2)
-        replica = read_record(folder / "replica.txt", 2)
+        bias = record("bias.txt", 2 * len(BIAS_LINES))
+        levels = record("common_mode.txt", 2 * len(COMMON_MODES))
+        reference = record("vcm.txt", 2)
+        replica = record("replica.txt", 2)
         series = ([(bias[:, 0], bias[:, column]) for column in range(1, 2 * len(BIAS_LINES), 2)]
                   + [(reference[:, 0], reference[:, 1]), (levels[:, 0], levels[:, 1]), (replica[:, 0], replica[:, 1])])
         first = windows[0]
@@ -452,12 +458,12 @@ def transient_figures(folder, vdd, release, figures, failed):
         end = settled + THD_PERIODS / SIGNAL_HZ
 
         def distortion():
-            output = read_record(folder / "output.txt", 2)
+            output = record("output.txt", 2)
             figures["thd_db"] = thd_db(output[:, 0], output[:, 1], SIGNAL_HZ, THD_PERIODS, start=settled)
 
         # Filter nodes carrying the signal at the end, against the replica's inputs in the windows
         def systematic():
-            levels = read_record(folder / "common_mode.txt", 2 * len(COMMON_MODES))
+            levels = record("common_mode.txt", 2 * len(COMMON_MODES))
             time = levels[:, 0]
             if STOP - 1 / SIGNAL_HZ < settled:
                 raise BenchError("the last signal period starts before the filter has settled")
@@ -467,11 +473,11 @@ def transient_figures(folder, vdd, release, figures, failed):
 
         # Top current left above the signal current on the starved side of every filter cell
         def headroom():
-            currents = read_record(folder / "cascodes.txt", 2 * len(CASCODES))
+            currents = record("cascodes.txt", 2 * len(CASCODES))
             figures["top_current_headroom_ua"] = 1e6 * minimum(currents[:, 0], currents[:, 1::2], settled, end)
 
         def power():
-            supply = read_record(folder / "supply.txt", 2)
+            supply = record("supply.txt", 2)
             after = supply[:, 0] >= settled
             if np.count_nonzero(after) < 10:
                 raise BenchError("too little record after done")
@@ -488,7 +494,7 @@ def transient_figures(folder, vdd, release, figures, failed):
 
     vcm = None
     try:
-        levels = read_record(folder / "vcm.txt", 2)
+        levels = record("vcm.txt", 2)
         vcm = average(levels[:, 0], levels[:, 1], STOP - 1 / SIGNAL_HZ, STOP)
     except MeasureError as error:
         failed.append(f"vcm: {error}")
